@@ -1,0 +1,44 @@
+* Column transfer in fast mode
+.include lib/fixture.spice
+
+* Set the ramp
+.param charge_step=0.22f
+
+* Deliver each row's charge in the read phase of row 15 of the first frame, after every row's first reset.
+.param delivery={first_row+15*fast_row_time+31*clock_period}
+
+* Hold the mode pin high and never pause the clock
+Vfast fast_source 0 {vdd}
+Vhold hold_source 0 0
+
+* photocurrents, 190 ns at full level with 10 ns edges
+Ipd0 pd0 vss pwl(0 0 {delivery} 0 {delivery+10n} {0*charge_step/190n} {delivery+190n} {0*charge_step/190n} {delivery+200n} 0)
+Ipd1 pd1 vss pwl(0 0 {delivery} 0 {delivery+10n} {1*charge_step/190n} {delivery+190n} {1*charge_step/190n} {delivery+200n} 0)
+Ipd2 pd2 vss pwl(0 0 {delivery} 0 {delivery+10n} {2*charge_step/190n} {delivery+190n} {2*charge_step/190n} {delivery+200n} 0)
+Ipd3 pd3 vss pwl(0 0 {delivery} 0 {delivery+10n} {3*charge_step/190n} {delivery+190n} {3*charge_step/190n} {delivery+200n} 0)
+Ipd4 pd4 vss pwl(0 0 {delivery} 0 {delivery+10n} {4*charge_step/190n} {delivery+190n} {4*charge_step/190n} {delivery+200n} 0)
+Ipd5 pd5 vss pwl(0 0 {delivery} 0 {delivery+10n} {5*charge_step/190n} {delivery+190n} {5*charge_step/190n} {delivery+200n} 0)
+Ipd6 pd6 vss pwl(0 0 {delivery} 0 {delivery+10n} {6*charge_step/190n} {delivery+190n} {6*charge_step/190n} {delivery+200n} 0)
+Ipd7 pd7 vss pwl(0 0 {delivery} 0 {delivery+10n} {7*charge_step/190n} {delivery+190n} {7*charge_step/190n} {delivery+200n} 0)
+Ipd8 pd8 vss pwl(0 0 {delivery} 0 {delivery+10n} {8*charge_step/190n} {delivery+190n} {8*charge_step/190n} {delivery+200n} 0)
+Ipd9 pd9 vss pwl(0 0 {delivery} 0 {delivery+10n} {9*charge_step/190n} {delivery+190n} {9*charge_step/190n} {delivery+200n} 0)
+Ipd10 pd10 vss pwl(0 0 {delivery} 0 {delivery+10n} {10*charge_step/190n} {delivery+190n} {10*charge_step/190n} {delivery+200n} 0)
+Ipd11 pd11 vss pwl(0 0 {delivery} 0 {delivery+10n} {11*charge_step/190n} {delivery+190n} {11*charge_step/190n} {delivery+200n} 0)
+Ipd12 pd12 vss pwl(0 0 {delivery} 0 {delivery+10n} {12*charge_step/190n} {delivery+190n} {12*charge_step/190n} {delivery+200n} 0)
+Ipd13 pd13 vss pwl(0 0 {delivery} 0 {delivery+10n} {13*charge_step/190n} {delivery+190n} {13*charge_step/190n} {delivery+200n} 0)
+Ipd14 pd14 vss pwl(0 0 {delivery} 0 {delivery+10n} {14*charge_step/190n} {delivery+190n} {14*charge_step/190n} {delivery+200n} 0)
+Ipd15 pd15 vss pwl(0 0 {delivery} 0 {delivery+10n} {15*charge_step/190n} {delivery+190n} {15*charge_step/190n} {delivery+200n} 0)
+.save @ipd0[current] @ipd1[current] @ipd2[current] @ipd3[current] @ipd4[current] @ipd5[current] @ipd6[current] @ipd7[current] @ipd8[current] @ipd9[current] @ipd10[current] @ipd11[current] @ipd12[current] @ipd13[current] @ipd14[current] @ipd15[current]
+
+* Pass the run length to the control script
+.csparam stop_time={first_row+32*fast_row_time+200n}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5n $&stop_time 0 20n
+linearize
+wrdata waves.txt all
+.endc
+.end

@@ -1,0 +1,48 @@
+* Column and its supplies
+.include ../../cells/column.spice
+
+* Set the bias reference
+.param reference_current=1u
+
+* Feed the column, the shared bias and the logic from separate sources, so each current can be read
+Vdd vdd 0 {vdd}
+Vbias vdd_bias 0 {vdd}
+Vlogic vdd_logic 0 {vdd}
+
+* Take the bias reference from a current source with 1 GOhm of output resistance
+Ireference vdd_bias ibn {reference_current}
+Rreference vdd_bias ibn 1g
+
+* Place a kit photodiode of 3.2 um by 3.2 um on every floating diffusion
+Xphotodiode0 vss pd0 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode1 vss pd1 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode2 vss pd2 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode3 vss pd3 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode4 vss pd4 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode5 vss pd5 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode6 vss pd6 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode7 vss pd7 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode8 vss pd8 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode9 vss pd9 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode10 vss pd10 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode11 vss pd11 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode12 vss pd12 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode13 vss pd13 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode14 vss pd14 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+Xphotodiode15 vss pd15 sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
+
+* Tie the column ground to the bench ground
+Vground vss 0 0
+
+* column
+Xcolumn vdd vdd_bias vdd_logic vss ibn
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ shs shr cb colsel_n fast_row bus_s bus_r column
+
+* Load each bus line with the next stage's 0.2 pF input
+Xnext_s bus_s vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+Xnext_r bus_r vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+

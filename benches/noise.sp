@@ -1,0 +1,102 @@
+* Readout noise estimate in fast mode
+.include lib/column_supplies.spice
+
+* Hold every row line and column control line at a DC level, in fast mode.
+* Row 0 is selected, every other row is idle, and no pixel is being reset.
+Vrst0 rst0 0 0
+Vrd0 rd0 0 {vdd}
+Vrst1 rst1 0 0
+Vrd1 rd1 0 {vdd}
+Vrst2 rst2 0 0
+Vrd2 rd2 0 {vdd}
+Vrst3 rst3 0 0
+Vrd3 rd3 0 {vdd}
+Vrst4 rst4 0 0
+Vrd4 rd4 0 {vdd}
+Vrst5 rst5 0 0
+Vrd5 rd5 0 {vdd}
+Vrst6 rst6 0 0
+Vrd6 rd6 0 {vdd}
+Vrst7 rst7 0 0
+Vrd7 rd7 0 {vdd}
+Vrst8 rst8 0 0
+Vrd8 rd8 0 {vdd}
+Vrst9 rst9 0 0
+Vrd9 rd9 0 {vdd}
+Vrst10 rst10 0 0
+Vrd10 rd10 0 {vdd}
+Vrst11 rst11 0 0
+Vrd11 rd11 0 {vdd}
+Vrst12 rst12 0 0
+Vrd12 rd12 0 {vdd}
+Vrst13 rst13 0 0
+Vrd13 rd13 0 {vdd}
+Vrst14 rst14 0 0
+Vrd14 rd14 0 {vdd}
+Vrst15 rst15 0 0
+Vrd15 rd15 0 {vdd}
+Vsel0 sel0 0 {vdd}
+Vsel1 sel1 0 0
+Vsel2 sel2 0 0
+Vsel3 sel3 0 0
+Vsel4 sel4 0 0
+Vsel5 sel5 0 0
+Vsel6 sel6 0 0
+Vsel7 sel7 0 0
+Vsel8 sel8 0 0
+Vsel9 sel9 0 0
+Vsel10 sel10 0 0
+Vsel11 sel11 0 0
+Vsel12 sel12 0 0
+Vsel13 sel13 0 0
+Vsel14 sel14 0 0
+Vsel15 sel15 0 0
+Vfast fast_row 0 {vdd}
+Vshs shs 0 {vdd}
+Vshr shr 0 0
+Vcb cb 0 0
+Vcolsel colsel_n 0 {vdd}
+
+* The noise is integrated from 100 kHz, the corner of the double sampling, which takes its two samples
+* about 1 us apart. Each stage is its own .noise run with the switches set as in its phase:
+* sampling onto hold_s, crowbar across the pair, then the followers reading onto the bus.
+* Give .noise an input to refer to, apart from the circuit
+Vnoise_input noise_input 0 dc 0 ac 1
+Rnoise_input noise_input 0 1k
+
+* Use the sparse solver, since KLU breaks .noise
+.option sparse
+
+* Pass the supply to the control script
+.csparam supply={vdd}
+
+.control
+set num_threads=1
+set noprintscale
+
+* Sample the column onto hold_s
+noise v(xcolumn.xcore.hold_s) vnoise_input dec 20 100k 100g
+setplot noise2
+let noise_sample_v = onoise_total
+print noise_sample_v
+
+* Open the crowbar across the two hold capacitors
+alter vsel0 dc=0
+alter vshs dc=0
+alter vcb dc=$&supply
+noise v(xcolumn.xcore.hold_r, xcolumn.xcore.hold_s) vnoise_input dec 20 100k 100g
+setplot noise4
+let noise_crowbar_v = onoise_total
+print noise_crowbar_v
+
+* Read both holds through the followers, with the holds at the column's level, and keep each device's share
+alter vcb dc=0
+alter vsel0 dc=$&supply
+alter vshs dc=$&supply
+alter vshr dc=$&supply
+alter vcolsel dc=0
+noise v(bus_r, bus_s) vnoise_input dec 20 100k 100g 1
+setplot noise6
+print all > follower_noise.txt
+.endc
+.end
