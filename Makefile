@@ -5,11 +5,18 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_FOLDER := build/signoff/dulco.sim.column/spec/column/tt
 
-.PHONY: all run test pytest signoff clean
+.PHONY: all setup run test pytest signoff clean
 
 all: build/sequencer.vvp
 
 include mk/sequencer.mk
+
+# Install what the benches and tests use
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	@for tool in ngspice iverilog vvp $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Run the whole column at typical in both modes
 run: all

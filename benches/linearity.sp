@@ -2,7 +2,7 @@
 .include lib/fixture.spice
 
 * Set 32 charges past saturation, even steps in frame 2 and odd steps in frame 3
-.param charge_step=0.2f
+.param charge_step=0.35f
 .param frame2={first_row+16*fast_row_time}
 .param frame3={frame2+16*fast_row_time}
 .param first_delivery={frame2-fast_row_time+31*clock_period}

@@ -22,3 +22,38 @@ Hold nodes are lifted when the read starts
 ------------------------------------------
 
 When ``colsel_n`` falls, each follower source jumps from near its gate to the hold level plus Vsg, and the follower's gate capacitance lifts the hold node by 10 to 15 mV. The lift is common to both branches, so it cancels in A1 - A2 to first order. It raises the hold-to-output gain by about 2 % and makes the fast and low-power gains differ by about 0.5 % at tt, and its mismatch is the largest part of the low-power residual offset (0.40 mV sigma over 10 seeds, against 0.17 mV in fast mode).
+
+Flushed reset still kept some history
+-------------------------------------
+
+With a short reset device the 50 ns flush pulled the floating diffusion down, but the column line recharged during the soft part of the reset and coupled into the floating diffusion through the follower's gate-source capacitance. A bright pixel then reset 1.4 mV away from a dark one at tt in fast mode. A longer, weaker reset device (W 0.42, L 1) stays in strong inversion while the column recharges and brings the difference to 0.5 mV. In low-power mode the sink recharges the column more slowly and the difference is 5.6 mV at tt with the one-clock flush. A block run showed that 16 flush clocks in low-power mode and 2 in fast mode bring every corner under 0.2 mV, but that lengthens ``rst`` in low-power mode, so it is not in the sequencer yet.
+
+Mirror ratios were off by up to 22 %
+------------------------------------
+
+The sink legs were first drawn as one narrow and one wide device. The kit's models fall into different bins at W 1.6 and W 16, and the ratio came out 22 % off. Every leg is now built from equal units of W 1.6 and L 0.5.
+
+gmin discharged the floating diffusions
+---------------------------------------
+
+With ngspice's default gmin of 1e-12 S on each junction, a floating diffusion lost charge at about 0.3 pA, which looked like dark current. The sign-off configuration sets gmin to 1e-15 S for every simulation.
+
+Cascode bias recovered slowly
+-----------------------------
+
+When every column line in the array drops at once, the shared ``vcas`` line is kicked and recovers slowly from a weak feed. Feeding the ``vcas`` and ``vbn`` diodes with 4 uA copies of the reference cut the dark-column settling in a 128-column block run from 424 ns to 229 ns.
+
+The co-simulation stalled on a wide output port
+-----------------------------------------------
+
+A sequencer wrapper with one 55-bit output vector made ngspice hang at the first step. ngspice's Icarus interface keeps one 32-bit value per port, so any wider port stalls the run. The wrapper now has two output vectors of 32 and 23 bits.
+
+Dark current looked like a settling error at ff_hot
+---------------------------------------------------
+
+The settling bench compares each sample with the same row read again with its sample phases held ten times longer. At ff_hot the kit photodiode leaks about 2 pA, so every floating diffusion drifts by about 0.2 mV/us, and the held-open rows came out 10.3 mV (low power) and 1.4 mV (fast) away from the normal rows, although the column had settled. The measurement now fits the drift over the second half of each held-open phase and refers every sample back to its pixel's reset with it. The errors at ff_hot are then 0.41 mV and 0.52 mV, and the drift is printed beside them (``dark_drift_lp_mv_per_us``).
+
+The first frame after a mode change is offset
+---------------------------------------------
+
+A frame read in one mode carries signal samples whose pixels were reset in the row cycle before, and the reset level depends slightly on the sink current that flows while the reset releases. In the column bench the first low-power frame after fast mode reads about 19 mV low at zero charge, and the first fast frame after low-power mode about 21 mV high. The offset is the same in every row, so the transfer error stays at 0.66 %, but a system that switches modes should drop the first frame after a change. Running the sink's fast leg through every reset, in both modes, would remove it. This is on the list of open items.

@@ -52,10 +52,9 @@ def test_reads_refuse_two_rows_at_once():
 def test_column_figures(tmp_path):
     print("measuring an ideal column run in both modes")
     bright = [2.0 * FEMTO] * 16
-    rows = frame() + frame(fast=False, charges=ramp()) + frame(charges=ramp()) + frame(charges=bright) + frame()
-    # Leave 3 mV of lag in the dark frame that follows the bright one
-    for row in rows[-16:]:
-        row.a1 += 0.003
+    rows = frame() + frame(fast=False, charges=ramp()) + frame(charges=ramp()) + frame(charges=bright) + frame() + frame()
+    # Leave 3 mV of lag in one row of the dark frame that follows the bright one
+    rows[-20].a1 += 0.003
     write(run(rows), tmp_path / "waves.txt")
     values = post.column(tmp_path, VDD)
     assert values["transfer_error_pct"] == pytest.approx(0.0, abs=1e-6)
@@ -68,7 +67,7 @@ def test_column_figures(tmp_path):
 def test_column_catches_a_bent_ramp_in_one_mode(tmp_path):
     low = frame(fast=False, charges=ramp())
     low[15].a1 -= 0.006
-    write(run(frame() + low + frame(charges=ramp()) + frame(charges=ramp()) + frame()), tmp_path / "waves.txt")
+    write(run(frame() + low + frame(charges=ramp()) + frame(charges=ramp()) + frame() + frame()), tmp_path / "waves.txt")
     values = post.column(tmp_path, VDD)
     assert values["transfer_error_lp_pct"] > 10 * values["transfer_error_fast_pct"]
     assert values["transfer_error_pct"] == values["transfer_error_lp_pct"]
@@ -134,7 +133,7 @@ def test_current_keeps_modes_apart(tmp_path, first):
     print("averaging supply current in each mode")
     fast = [Row(k, fast=True, analog=3e-6, bias=128e-6) for k in range(4)]
     slow = [Row(k + 4, fast=False, analog=0.5e-6, bias=128e-6) for k in range(4)]
-    write(run(fast + slow if first else slow + fast), tmp_path / "waves.txt")
+    write(raw(run(fast + slow if first else slow + fast)), tmp_path / "waves.txt")
     values = post.current(tmp_path, VDD)
     assert values["fast_ua"] == pytest.approx(4.0, rel=5e-3)
     assert values["lp_ua"] == pytest.approx(1.5, rel=5e-3)
@@ -176,3 +175,22 @@ def test_noise_sum_from_the_runs(tmp_path, devices):
 def test_noise_refuses_broken_runs(tmp_path, log, devices):
     write_noise(tmp_path, log, devices)
     assert post.main(["noise", str(tmp_path), "--vdd", str(VDD)]) == 1
+
+
+@pytest.mark.parametrize("error", [0.4e-3, 2e-3])
+def test_settling_refers_samples_back_past_dark_drift(tmp_path, error):
+    print("measuring settling with 0.5 mV/us of dark drift on every hold node")
+    waves = run(settling_rows(error))
+    drift = 0.5e3
+    for read in find_reads(waves, VDD):
+        if not read.valid:
+            continue
+        after = waves.time >= read.sel_rise
+        after &= waves.time < read.a2_time + 100e-9
+        waves.columns["hold_s"][after] -= drift * (waves.time[after] - read.reset_before)
+        waves.columns["hold_r"][after] -= drift * (waves.time[after] - read.own_reset)
+    write(waves, tmp_path / "waves.txt")
+    values = post.settling(tmp_path, VDD)
+    assert values["sample_error_lp_mv"] == pytest.approx(error * 1e3, abs=0.02)
+    assert values["sample_error_fast_mv"] == pytest.approx(error * 1e3, abs=0.02)
+    assert values["dark_drift_lp_mv_per_us"] == pytest.approx(-0.5, rel=0.01)

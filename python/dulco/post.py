@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureFailed
-from .reads import ROWS, find_reads, frames
+from .reads import ROWS, add_codes, find_reads, frames
 from .waves import WaveError, Waves, finite
 
 ELECTRON = 1.602176634e-19
@@ -50,17 +50,17 @@ def _moves_in_row(waves, vdd):
 
 def column(folder, vdd):
     waves = Waves.read(folder / "waves.txt")
-    low_power, fast, bright, dark = frames(find_reads(waves, vdd), 4)
+    low_power, fast, bright, dark, steady = frames(find_reads(waves, vdd), 5)
     _mode(low_power, False, "first ramp")
-    for group, what in ((fast, "second ramp"), (bright, "bright"), (dark, "dark")):
+    for group, what in ((fast, "second ramp"), (bright, "bright"), (dark, "first dark"), (steady, "second dark")):
         _mode(group, True, what)
     fits = {"lp": _fit(low_power), "fast": _fit(fast)}
     table = _ramp_table("low-power mode ramp", low_power) + [""] + _ramp_table("fast mode ramp", fast)
     (folder / "ramp.txt").write_text("\n".join(table) + "\n")
     print("\n".join(table))
 
-    # Compare the dark frame after a bright one with the dark row of the ramp
-    lag = max(abs(read.output - fast[0].output) for read in dark)
+    # Compare the dark frame after a bright one with the dark frame after it, row by row
+    lag = max(abs(first.output - second.output) for first, second in zip(dark, steady))
     values = {"transfer_error_pct": max(fit.error_pct for fit in fits.values()), "lag_mv": lag * 1e3,
               "fast_row_moves_in_row": _moves_in_row(waves, vdd)}
     for mode, fit in fits.items():
@@ -91,7 +91,20 @@ def linearity(folder, vdd):
             "dark_column_v": reads[0].col}
 
 
-def _settling_mode(reads, fast, name):
+def _drift(waves, name, window):
+    """Slope of a hold node over the second half of a held-open sample phase, where only dark current still moves it."""
+    start, end = window
+    inside = (waves.time >= (start + end) / 2) & (waves.time <= end)
+    if inside.sum() < 3:
+        raise WaveError(f"settling: the held-open phase from {start * 1e6:.4f} us has too few points to fit its drift")
+    return float(np.polyfit(waves.time[inside], waves[name][inside], 1)[0])
+
+
+def _settling_mode(waves, reads, fast, name):
+    """Worst sample error of one mode against the held-open reads of the same charge, and the dark drift seen.
+
+    The bench photodiode leaks, so every hold value drifts with the time since its pixel's reset. Each sample is
+    referred back to its reset with the drift that the held-open phase shows, which leaves only the settling error."""
     ours = [read for read in reads if read.fast == fast and read.valid]
     if not ours:
         raise MeasureFailed(f"no valid read in {name} mode")
@@ -102,13 +115,22 @@ def _settling_mode(reads, fast, name):
         raise MeasureFailed(f"no read in {name} mode has its sample phases held open")
 
     # Pair each held-open read with the normal read of the same charge
-    errors = []
+    errors, drifts = [], []
     for slow in paused:
         twin = min(normal, key=lambda read: abs(read.charge - slow.charge))
         if abs(twin.charge - slow.charge) > 0.01 * abs(slow.charge) + 1e-18:
             raise MeasureFailed(f"no normal read in {name} mode has the charge {slow.charge * 1e15:.4f} fC")
-        errors.append(measure.sample_error([twin.hold_s, twin.hold_r], [slow.hold_s, slow.hold_r]))
-    return max(errors), len(paused)
+        signal_drift, reset_drift = _drift(waves, "hold_s", slow.shs), _drift(waves, "hold_r", slow.shr)
+        drifts += [signal_drift, reset_drift]
+
+        def signal(read):
+            return read.hold_s - signal_drift * (read.shs[1] - read.reset_before)
+
+        def reset(read):
+            return read.hold_r - reset_drift * (read.shr[1] - read.own_reset)
+
+        errors.append(measure.sample_error([signal(twin), reset(twin)], [signal(slow), reset(slow)]))
+    return max(errors), len(paused), max(drifts, key=abs)
 
 
 def _cycle(reads, fast):
@@ -131,8 +153,9 @@ def settling(folder, vdd):
         raise WaveError("settling: the run has no vectors hold_s and hold_r")
     values = {}
     for fast, name in ((False, "lp"), (True, "fast")):
-        error, pairs = _settling_mode(reads, fast, name)
+        error, pairs, drift = _settling_mode(waves, reads, fast, name)
         cycle = _cycle(reads, fast)
+        values[f"dark_drift_{name}_mv_per_us"] = drift * 1e-3
         values[f"sel_period_{name}_us"] = cycle * 1e6
         values[f"sample_error_{name}_mv"] = error * 1e3
         values[f"settled_pairs_{name}"] = pairs
@@ -175,6 +198,7 @@ def _window(waves, vdd, fast):
 
 def current(folder, vdd):
     waves = Waves.read(folder / "waves.txt")
+    add_codes(waves, vdd)
     values = {}
     for fast, name in ((False, "lp"), (True, "fast")):
         start, end, rows = _window(waves, vdd, fast)

@@ -9,6 +9,9 @@ from .waves import WaveError
 
 ROWS = 16
 
+# Row codes change on the sample grid, so their edges may trail a switch edge of the same clock by a grid step
+GRID = 10e-9
+
 
 @dataclasses.dataclass
 class Read:
@@ -24,6 +27,7 @@ class Read:
     a2: float
     fast: bool
     reset_before: float = None
+    own_reset: float = None
     charge: float = None
     hold_s: float = None
     hold_r: float = None
@@ -69,7 +73,7 @@ def add_codes(waves, vdd):
             waves.columns[f"q{k}"] = np.concatenate(([0.0], np.cumsum(steps)))
 
 
-def find_reads(waves, vdd, settle=20e-9):
+def find_reads(waves, vdd, settle=20e-9, lead=5e-9):
     """Every complete read in the run, in time order.
 
     Needs shs, shr, a1_strobe, a2_strobe, bus_s, bus_r, fast_row and the rows' lines (see add_codes).
@@ -90,7 +94,7 @@ def find_reads(waves, vdd, settle=20e-9):
         select = _last_before([(rise, rise) for rise, _ in selects], a1_time)
         if not later or signal is None or reset is None or select is None:
             continue
-        if not select[0] <= signal[0] < signal[1] < reset[0] < reset[1] < a1_time:
+        if not select[0] <= signal[0] + GRID and signal[0] < signal[1] < reset[0] < reset[1] < a1_time:
             raise MeasureFailed(f"the samples before the read at {a1_time * 1e6:.4f} us are out of order")
         row = _row_at(waves, "row", (signal[0] + signal[1]) / 2)
         if _row_at(waves, "row", (reset[0] + reset[1]) / 2) != row:
@@ -99,8 +103,8 @@ def find_reads(waves, vdd, settle=20e-9):
         # Sample the outputs at the strobes
         a2_time = later[0]
         read = Read(row, select[0], signal, reset, a1_time, a2_time,
-                    waves.at("bus_r", a1_time) - waves.at("bus_s", a1_time),
-                    waves.at("bus_r", a2_time) - waves.at("bus_s", a2_time),
+                    waves.at("bus_r", a1_time - lead) - waves.at("bus_s", a1_time - lead),
+                    waves.at("bus_r", a2_time - lead) - waves.at("bus_s", a2_time - lead),
                     waves.at("fast_row", a1_time) > level)
         for name, time in (("hold_s", signal[1] + settle), ("hold_r", reset[1] + settle), ("col", signal[1])):
             if name in waves.columns:
@@ -111,6 +115,7 @@ def find_reads(waves, vdd, settle=20e-9):
         before = [fall for code, rise, fall in reset_rows if code == row and fall < signal[0]]
         if len(own) != 1:
             raise MeasureFailed(f"row {row} read at {a1_time * 1e6:.4f} us has {len(own)} resets between its samples")
+        read.own_reset = own[0]
         if before:
             read.reset_before = before[-1]
         if before and f"q{row}" in waves.columns:
