@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while designing the column, what caused it and how it was fixed. Figures come from schematic simulations in ngspice with the kit's combined models and the estimated wire loads.
+Each note records a failure met while designing the column, what caused it and how it was fixed. Every figure comes from a schematic simulation in ngspice with the kit's combined models and the estimated wire loads. Block figures come from block-level runs made while designing, which are not kept in the project. Column figures come from ``signoff sim`` runs of the project's benches, and the settling and transfer figures match the sign-off run that the README's results table names.
 
 Output follower gain was low and bent
 -------------------------------------

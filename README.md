@@ -16,7 +16,29 @@ Each row is read in one row cycle. The pixel follower drives the column line, wh
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run once on a clean clone of commit a6b52ab. Every block was simulated from its schematic netlist with estimated wire loads; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner beside it where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Transfer error, whole column, both modes (function_typical) | at most 2 % | 0.66 % | tt only | met |
+| Transfer error, fast mode (function_corners) | at most 2 % | 0.45 % | 0.73 % at ff_hot | met |
+| Residual offset of A1 - A2 at zero signal | at most 1.5 mV sigma | 0.27 mV | 0.37 mV at ff_hot | met |
+| Raw A1 offset, printed beside it | no limit | 2.86 mV | 2.90 mV at ff_hot | printed |
+| Linear differential output range | at least 200 mV | 533 mV | 411 mV at ss_cold | met |
+| Linearity error over the first 200 mV | at most 2 % | 0.64 % | 0.65 % at ff_hot | met |
+| Linear range, stretch | at least 300 mV | 533 mV | 411 mV at ss_cold | met |
+| Row cycle, low-power mode, samples within 1 mV | at most 16 us | 13.8 us | 13.8 us | met |
+| Row cycle, fast mode, samples within 1 mV | at most 2 us | 1.90 us | 1.90 us | met |
+| Supply current per column, low-power mode | at most 2 uA | 1.39 uA | tt only | met |
+| Supply current per column, fast mode | at most 10 uA | 8.45 uA | tt only | met |
+| Supply current, low-power mode, stretch | at most 1 uA | 1.39 uA | tt only | missed |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 194 uV | tt only | met |
+| Model conversion gain | within 2 % | | | not built |
+| Sequencer bench failures | 0 | | | not built |
+| Sequencer setup and hold slack | at least 0 ns | | | not built |
+| Sequencer route violations | 0 | | | not built |
+
+The same run also printed the rows that the specification holds to typical at the other corners. The whole column in both modes has a transfer error of 0.96 % at ff_hot. At ff_hot the supply current is 2.41 uA in low-power mode and 10.3 uA in fast mode, and the noise estimate is 217 uV. These figures gate nothing. Every open item, with its reason, is listed in `signoff/pending`.
 
 ## Blocks
 
