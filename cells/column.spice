@@ -16,7 +16,7 @@
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ shs shr cb colsel_n fast bus_s bus_r
++ shs shr cb colsel_n fast sink_fast bus_s bus_r
 
 * pixel array
 Xpixel0 vdd pd0 rst_line0 rd_line0 sel_line0 col vss pixel
@@ -53,8 +53,8 @@ Xpixel15 vdd pd15 rst_line15 rd_line15 sel_line15 col vss pixel
 Xpixel15_wires vdd pd15 rst_line15 rd_line15 sel_line15 col vss pixel_wires
 
 * column sink
-Xsink col vbn vcas fast_line vss column_sink
-Xsink_wires col vbn vcas fast_line vss column_sink_wires
+Xsink col vbn vcas sink_fast_line vss column_sink
+Xsink_wires col vbn vcas sink_fast_line vss column_sink_wires
 
 * bias shared by 128 columns
 Xbias ibn vbn vcas vbp vdd_bias vss column_bias
@@ -131,5 +131,6 @@ Xdrive_shr shr vss vss vdd_logic vdd_logic shr_line sky130_fd_sc_hd__buf_8
 Xdrive_cb cb vss vss vdd_logic vdd_logic cb_line sky130_fd_sc_hd__buf_8
 Xdrive_colsel_n colsel_n vss vss vdd_logic vdd_logic colsel_n_line sky130_fd_sc_hd__buf_8
 Xdrive_fast fast vss vss vdd_logic vdd_logic fast_line sky130_fd_sc_hd__buf_8
+Xdrive_sink_fast sink_fast vss vss vdd_logic vdd_logic sink_fast_line sky130_fd_sc_hd__buf_8
 
 .ends column

@@ -6,6 +6,8 @@ module sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        fast,
+    input  logic [3:0]  first_row,
+    input  logic [3:0]  last_row,
     output logic [15:0] rst,
     output logic [15:0] rd,
     output logic [15:0] sel,
@@ -14,6 +16,7 @@ module sequencer (
     output logic        cb,
     output logic        colsel_n,
     output logic        fast_row,
+    output logic        sink_fast,
     output logic        a1_strobe,
     output logic        a2_strobe
 );
@@ -32,14 +35,16 @@ module sequencer (
     localparam logic [3:0] SAMPLE_STEPS = 4'd11;
     localparam logic [3:0] GAP_STEPS    = 4'd1;
     localparam logic [3:0] RESET_STEPS  = 4'd4;
-    localparam logic [3:0] READ_STEPS   = 4'd9;
+    localparam logic [3:0] READ_STEPS   = 4'd10;
+    localparam logic [3:0] FLUSH_STEPS  = 4'd1;
 
-    // Read steps
-    localparam logic [3:0] A1_STEP       = 4'd3;
-    localparam logic [3:0] CROWBAR_FIRST = 4'd4;
-    localparam logic [3:0] CROWBAR_LAST  = 4'd5;
-    localparam logic [3:0] A2_STEP       = 4'd7;
-    localparam logic [3:0] LAST_STEP     = READ_STEPS - 4'd1;
+    // Read steps.
+    // The falling edge of each strobe is the next stage's sampling instant,
+    // so the clock after it is left quiet: no switch moves there.
+    localparam logic [3:0] A1_STEP      = 4'd3;
+    localparam logic [3:0] CROWBAR_STEP = 4'd5;
+    localparam logic [3:0] A2_STEP      = 4'd7;
+    localparam logic [3:0] LAST_STEP    = READ_STEPS - 4'd1;
 
     // Divider count before the enabled clock in low-power mode
     localparam logic [2:0] DIVIDER_LAST = 3'd7;
@@ -50,6 +55,11 @@ module sequencer (
     logic [2:0] divider, divider_next;
     logic       last_clock;
     logic       fast_meta, fast_sync;
+    logic [3:0] first_meta, first_sync, last_meta, last_sync;
+    logic [3:0] window_first, window_last;
+    logic       running;
+    logic       in_window;
+    logic       fast_row_next;
     logic       step_enable;
     logic       phase_done;
     logic       enter_last_clock;
@@ -64,27 +74,46 @@ module sequencer (
         endcase
     endfunction
 
-    // Synchronise the mode pin
+    // Synchronise the mode pin and the row window
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fast_meta <= 1'b0;
-            fast_sync <= 1'b0;
+            fast_meta  <= 1'b0;
+            fast_sync  <= 1'b0;
+            first_meta <= 4'd0;
+            first_sync <= 4'd0;
+            last_meta  <= 4'd15;
+            last_sync  <= 4'd15;
         end else begin
-            fast_meta <= fast;
-            fast_sync <= fast_meta;
+            fast_meta  <= fast;
+            fast_sync  <= fast_meta;
+            first_meta <= first_row;
+            first_sync <= first_meta;
+            last_meta  <= last_row;
+            last_sync  <= last_meta;
         end
     end
 
     // Enable one step per clock in fast mode and one per eight clocks otherwise.
-    // The pixel reset runs at the full clock in both modes, so the reset level
-    // does not depend on the mode.
-    assign step_enable = fast_row || phase == PIXEL_RESET || divider == DIVIDER_LAST;
+    // The pixel reset and the column read run at the full clock in both modes,
+    // so the reset level does not depend on the mode and the bus loads conduct
+    // for the same short read.
+    assign step_enable = fast_row || phase == PIXEL_RESET || phase == COLUMN_READ ||
+        divider == DIVIDER_LAST;
     assign phase_done  = step == phase_steps(phase) - 4'd1;
 
-    // Mark the last clock of the row, where the new mode is taken while every sel is low
+    // Mark the last clock of the row, where the new mode and window are taken
+    // while every sel is low. After reset the sequencer waits in the last read
+    // step until the synchronisers hold the pins.
     assign enter_last_clock = phase == COLUMN_READ && !last_clock &&
-        (fast_row ? step == LAST_STEP - 4'd1
-                  : step == LAST_STEP && divider == DIVIDER_LAST - 3'd1);
+        (step == LAST_STEP - 4'd1 || (step == LAST_STEP && divider == DIVIDER_LAST - 3'd1));
+
+    // Take the mode at the last clock of the row
+    assign fast_row_next = enter_last_clock ? fast_sync : fast_row;
+
+    // Check the row against the window, which may wrap past row 15
+    assign in_window = window_first <= window_last ?
+        row >= window_first && row <= window_last :
+        row >= window_first || row <= window_last;
 
     // Step through the row
     always_comb begin
@@ -95,7 +124,7 @@ module sequencer (
         if (last_clock) begin
             phase_next = SAMPLE_SIGNAL;
             step_next  = 4'd0;
-            row_next   = row + 4'd1;
+            row_next   = (!running || row == window_last || !in_window) ? window_first : row + 4'd1;
         end else if (step_enable) begin
             if (phase == COLUMN_READ) begin
                 if (step != LAST_STEP)
@@ -117,9 +146,9 @@ module sequencer (
     assign row_one_hot = 16'd1 << row_next;
 
     // Register state and outputs.
-    // Reset parks the sequencer in the last read step of row 15 in low-power
-    // mode, so the scan starts at row 0 eight clocks after release with the
-    // synchronised mode already taken.
+    // Reset parks the sequencer in the last read step in low-power mode, so
+    // the scan starts at the first row of the window eight clocks after
+    // release with the synchronised mode and window already taken.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= COLUMN_READ;
@@ -127,7 +156,11 @@ module sequencer (
             row        <= 4'd15;
             divider    <= 3'd0;
             last_clock <= 1'b0;
+            running    <= 1'b0;
+            window_first <= 4'd0;
+            window_last  <= 4'd15;
             fast_row   <= 1'b0;
+            sink_fast  <= 1'b0;
             sel        <= 16'h0000;
             rst        <= 16'h0000;
             rd         <= 16'hffff;
@@ -143,18 +176,29 @@ module sequencer (
             row        <= row_next;
             divider    <= divider_next;
             last_clock <= enter_last_clock;
+            fast_row   <= fast_row_next;
 
-            if (enter_last_clock)
-                fast_row <= fast_sync;
+            if (last_clock)
+                running <= 1'b1;
+
+            if (enter_last_clock) begin
+                window_first <= first_sync;
+                window_last  <= last_sync;
+            end
+
+            // Run the sink's fast leg through every reset and one clock past
+            // it, so the reset releases at the same column current in both modes.
+            sink_fast <= fast_row_next || phase_next == PIXEL_RESET ||
+                (phase == PIXEL_RESET && phase_next == GAP_AFTER_RESET);
 
             sel       <= selecting ? row_one_hot : 16'h0000;
             rst       <= phase_next == PIXEL_RESET ? row_one_hot : 16'h0000;
-            rd        <= (phase_next == PIXEL_RESET && step_next == 4'd0) ? ~row_one_hot : 16'hffff;
+            rd        <= (phase_next == PIXEL_RESET && step_next < FLUSH_STEPS) ? ~row_one_hot : 16'hffff;
             shs       <= phase_next == SAMPLE_SIGNAL;
             shr       <= phase_next == SAMPLE_RESET;
             colsel_n  <= !(phase_next == COLUMN_READ && step_next < LAST_STEP);
             a1_strobe <= phase_next == COLUMN_READ && step_next == A1_STEP;
-            cb        <= phase_next == COLUMN_READ && step_next >= CROWBAR_FIRST && step_next <= CROWBAR_LAST;
+            cb        <= phase_next == COLUMN_READ && step_next == CROWBAR_STEP;
             a2_strobe <= phase_next == COLUMN_READ && step_next == A2_STEP;
         end
     end

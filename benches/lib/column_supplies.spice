@@ -40,7 +40,7 @@ Xcolumn vdd vdd_bias vdd_logic vss ibn
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ shs shr cb colsel_n fast_row bus_s bus_r column
++ shs shr cb colsel_n fast_row sink_fast bus_s bus_r column
 
 * Load each bus line with the next stage's 0.2 pF input
 Xnext_s bus_s vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
