@@ -10,6 +10,7 @@ RUN_FOLDER := build/signoff/dulco.sim.column/spec/column/tt
 all: build/sequencer.vvp
 
 include mk/sequencer.mk
+include mk/corners.mk
 
 # Install what the benches and tests use
 setup:
