@@ -36,7 +36,7 @@ module sequencer (
     localparam logic [3:0] GAP_STEPS    = 4'd1;
     localparam logic [3:0] RESET_STEPS  = 4'd4;
     localparam logic [3:0] READ_STEPS   = 4'd10;
-    localparam logic [3:0] FLUSH_STEPS  = 4'd1;
+    localparam logic [3:0] FLUSH_STEPS  = 4'd2;
 
     // Read steps.
     // The falling edge of each strobe is the next stage's sampling instant,

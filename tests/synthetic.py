@@ -6,109 +6,174 @@ import numpy as np
 
 from dulco.waves import Waves
 
-STEP = 10e-9
-UNIT = 50e-9
+STEP = 25e-9
+CLOCK = 2
 VDD = 1.8
+ROWS = 16
+
+# Set the ideal pixel and column
+PD_START = 0.3
+PD_RESET = 1.2
+FD_CAP = 13e-15
+FD_GAIN = 0.8
+BUS = 1.3
+
+# Let the bus reach its level over the strobe's clock from this far above it
+BUS_STEP = 0.05
+
+# Let a hold node settle with a time constant of a fifth of the normal sample phase
+SETTLE_SHARE = 5
+
+# Lines that the sequencer drives, besides sel0 to sel15 and rst0 to rst15
+STROBES = ("shs", "shr", "a1_strobe", "a2_strobe")
+CURRENTS = ("i_analog", "i_bias", "i_load")
 
 
 @dataclasses.dataclass
 class Row:
+    """One row of the run. Errors and tails are in volts at the sampling instant of a normal phase."""
+
     row: int
     fast: bool = True
     charge: float = 0.0
     a1: float = 0.0
     a2: float = 0.0
+    a1_tail: float = 0.0
+    a2_tail: float = 0.0
+    bus: float = BUS
     hold_s: float = 0.6
     hold_r: float = 0.7
+    error_s: float = 0.0
+    error_r: float = 0.0
+    open_drift: float = 0.0
     col: float = 0.55
     paused: bool = False
+    glitch: bool = False
+    drop_a2: bool = False
     analog: float = 0.0
     bias: float = 0.0
+    load: float = 0.0
 
 
-def run(rows, lead=10):
-    """Waves of an ideal sequencer running the given rows, one after another from lead clocks on."""
-    slots = []
-    time = lead * UNIT
+def phases(row, start):
+    """Grid indices of the phases of one row, from its sel rise, after the contract's phase table."""
+    stretch = 1 if row.fast else 8
+    sample = 11 * stretch * (10 if row.paused else 1) * CLOCK
+    gap = stretch * CLOCK
+    shs = (start, start + sample)
+    rst = (shs[1] + gap, shs[1] + gap + 4 * CLOCK)
+    shr = (rst[1] + gap, rst[1] + gap + sample)
+    read = [shr[1] + gap + step * CLOCK for step in range(11)]
+    return {"sel": (shs[0], shr[1]), "shs": shs, "rst": rst, "shr": shr, "read": read,
+            "a1_strobe": (read[3], read[4]), "a2_strobe": (read[7], read[8])}
+
+
+def _pulse(line, start, end, high=VDD):
+    """Raise a line between two grid indices, at half level on both edge points, so it crosses half level there."""
+    line[start + 1:end] = high
+    line[start] = line[end] = high / 2
+
+
+def run(rows, lead=10, dark=0.0):
+    """Waves of an ideal sequencer running the given rows, one after another from lead clocks on.
+
+    dark is the fall of every floating diffusion in V/s after its reset. Each read's charge is delivered in the
+    read of the same row before it, so no photocurrent flows while the row samples."""
+    slots, start = [], lead * CLOCK
     for row in rows:
-        stretch = 1 if row.fast else 8
-        hold = 10 if row.paused else 1
-        phase = {}
-        start = time
-        phase["sel"] = (start, None)
-        phase["shs"] = (start, start + 11 * stretch * UNIT * hold)
-        reset_start = phase["shs"][1] + stretch * UNIT
-        phase["rst"] = (reset_start, reset_start + 4 * UNIT)
-        shr_start = phase["rst"][1] + stretch * UNIT
-        phase["shr"] = (shr_start, shr_start + 11 * stretch * UNIT * hold)
-        sel_end = phase["shr"][1] + stretch * UNIT
-        phase["sel"] = (start, sel_end)
-        read = [sel_end + k * stretch * UNIT for k in range(10)]
-        phase["a1_strobe"] = (read[3], read[4])
-        phase["a2_strobe"] = (read[7], read[8])
-        phase["end"] = read[9]
+        phase = phases(row, start)
         slots.append((row, phase))
-        time = read[9]
-    end = time + lead * UNIT
-    grid = np.arange(0, end + STEP / 2, STEP)
-    columns = {name: np.zeros_like(grid) for name in
-               ["row", "reset", "shs", "shr", "a1_strobe", "a2_strobe", "bus_s", "bus_r", "fast_row", "hold_s", "hold_r", "col", "i_analog", "i_bias"]}
-    columns |= {f"q{k}": np.zeros_like(grid) for k in range(16)}
+        start = phase["read"][10]
+    count = start + lead * CLOCK + 1
+    time = np.arange(count) * STEP
+    columns = {name: np.zeros(count) for name in STROBES + CURRENTS + ("fast_row", "bus_s", "bus_r", "col", "vbp")}
+    columns["colsel_n"] = np.full(count, VDD)
+    for k in range(ROWS):
+        columns |= {f"sel{k}": np.zeros(count), f"rst{k}": np.zeros(count), f"@ipd{k}[current]": np.zeros(count)}
+    columns["vbp"][:] = 1.1
 
-    def high(start, stop):
-        return (grid >= start) & (grid < stop)
-
-    # Find where each read's charge is delivered: in the read phase of the row's previous read, after its reset
-    landing, last = {}, {}
+    # Draw the sequencer lines
     for index, (row, phase) in enumerate(slots):
-        if row.row in last:
-            landing[last[row.row]] = row.charge
-        last[row.row] = index
+        _pulse(columns[f"sel{row.row}"], *phase["sel"])
+        _pulse(columns[f"rst{row.row}"], *phase["rst"])
+        for name in STROBES:
+            if not (name == "a2_strobe" and row.drop_a2):
+                _pulse(columns[name], *phase[name])
 
-    # Draw each row
-    for index, (row, phase) in enumerate(slots):
-        whole = high(phase["sel"][0], phase["end"])
-        columns["row"][high(*phase["sel"])] = row.row + 1
-        columns["reset"][high(*phase["rst"])] = row.row + 1
-        for name in ("shs", "shr", "a1_strobe", "a2_strobe"):
-            columns[name][high(*phase[name])] = VDD
-        # Change the mode one clock before sel rises, as the sequencer does between rows
-        columns["fast_row"][grid >= phase["sel"][0] - UNIT] = VDD if row.fast else 0.0
-        columns["hold_s"][whole], columns["hold_r"][whole], columns["col"][whole] = row.hold_s, row.hold_r, row.col
-        columns["i_analog"][whole], columns["i_bias"][whole] = row.analog, row.bias
+        # Select the column from read step 0 up to the last clock of the row
+        read = phase["read"]
+        columns["colsel_n"][read[0] + 1:read[9]] = 0.0
+        columns["colsel_n"][[read[0], read[9]]] = VDD / 2
 
-        # Settle the bus halfway through each strobe, so a sample at the rising edge reads 50 mV off
-        middle_a1 = sum(phase["a1_strobe"]) / 2
-        middle_a2 = sum(phase["a2_strobe"]) / 2
-        columns["bus_s"][whole] = 1.0
-        columns["bus_r"][whole] = 1.0 + row.a1 + 0.05
-        columns["bus_r"][high(middle_a1, phase["a2_strobe"][0])] = 1.0 + row.a1
-        columns["bus_r"][high(phase["a2_strobe"][0] - UNIT, middle_a2)] = 1.0 + row.a2 + 0.05
-        columns["bus_r"][high(middle_a2, phase["end"])] = 1.0 + row.a2
+        # Change the mode at the last clock of the row before, as the sequencer does
+        change = phase["sel"][0] - CLOCK if index else 0
+        columns["fast_row"][change:] = VDD if row.fast else 0.0
+        if index and slots[index - 1][0].fast != row.fast:
+            columns["fast_row"][change] = VDD / 2
 
-        # Deliver the charge of the row's next read
-        columns[f"q{row.row}"][grid >= phase["a1_strobe"][0]] += landing.get(index, 0.0)
-    return Waves(grid, columns, "synthetic")
+        # Flip the mode for one clock inside the reset sample where asked
+        if row.glitch:
+            middle = (phase["shr"][0] + phase["shr"][1]) // 2
+            columns["fast_row"][middle + 1:middle + CLOCK] = 0.0 if row.fast else VDD
+            columns["fast_row"][[middle, middle + CLOCK]] = VDD / 2
 
+        whole = slice(phase["sel"][0], phase["read"][10])
+        columns["col"][whole] = row.col
+        for name, value in zip(CURRENTS, (row.analog, row.bias, row.load)):
+            columns[name][whole] = value
 
-def raw(waves, vdd=VDD):
-    """The same run as the sequencer and the bench give it: one line for each row, and photocurrents in place of charges."""
-    columns = {name: values for name, values in waves.columns.items() if name not in ("row", "reset") and not name.startswith("q")}
-    for k in range(16):
-        columns[f"sel{k}"] = np.where(np.round(waves.columns["row"]) == k + 1, vdd, 0.0)
-        columns[f"rst{k}"] = np.where(np.round(waves.columns["reset"]) == k + 1, vdd, 0.0)
-        charge = waves.columns[f"q{k}"]
-        current = np.zeros_like(charge)
-        # Spread each charge step over the sample before it
-        steps = np.nonzero(np.diff(charge))[0]
-        current[steps] = np.diff(charge)[steps] / STEP / 2
-        current[steps + 1] = np.diff(charge)[steps] / STEP / 2
-        columns[f"@ipd{k}[current]"] = current
-    return Waves(waves.time, columns, "synthetic raw")
+    # Deliver each read's charge in the first two read clocks of the row's read before it
+    previous = {}
+    for row, phase in slots:
+        if row.row in previous:
+            start = previous[row.row]["read"][0]
+            columns[f"@ipd{row.row}[current]"][start + 1:start + 2 * CLOCK] = row.charge / ((2 * CLOCK - 1) * STEP)
+        previous[row.row] = phase
+
+    # Draw each floating diffusion: reset level, dark current and delivered charge
+    pd = {}
+    for k in range(ROWS):
+        current = columns[f"@ipd{k}[current]"]
+        charge = np.concatenate(([0.0], np.cumsum(STEP * (current[1:] + current[:-1]) / 2)))
+        level = np.full(count, PD_START) - charge / FD_CAP
+        for row, phase in slots:
+            if row.row == k:
+                begin, end = phase["rst"]
+                level[begin:end + 1] = PD_RESET
+                after = np.arange(end + 1, count)
+                level[after] = PD_RESET - dark * (after - end) * STEP - (charge[after] - charge[end]) / FD_CAP
+        pd[k] = level
+        columns[f"pd{k}"] = level
+
+    # Draw the hold nodes: track the pixel through each sample phase, settling toward it, then hold
+    for name, settled, error in (("hold_s", "hold_s", "error_s"), ("hold_r", "hold_r", "error_r")):
+        line = columns[name] = np.full(count, 0.5)
+        phase_name = "shs" if name == "hold_s" else "shr"
+        for index, (row, phase) in enumerate(slots):
+            begin, end = phase[phase_name]
+            normal = 11 * (1 if row.fast else 8) * CLOCK
+            steps = np.arange(begin, end + 1)
+            tau = normal / SETTLE_SHARE
+            line[begin:end + 1] = (FD_GAIN * (pd[row.row][steps] - PD_RESET) + getattr(row, settled)
+                                   + getattr(row, error) * np.exp(-(steps - begin - normal) / tau)
+                                   + row.open_drift * (steps - end) * STEP)
+            following = slots[index + 1][1][phase_name][0] if index + 1 < len(slots) else count
+            line[end + 1:following] = line[end]
+
+    # Draw the bus: each level reached over its strobe's clock, plus a tail still moving at the falling edge
+    for row, phase in slots:
+        read = phase["read"]
+        begin, end = phase["sel"][0], read[10]
+        columns["bus_s"][begin:end] = row.bus
+        points = [begin, read[3], read[4], read[5], read[5] + 1, read[7], read[8], read[9], end]
+        levels = [row.a1 + row.a1_tail + BUS_STEP, row.a1 + row.a1_tail + BUS_STEP, row.a1 + row.a1_tail, row.a1,
+                  row.a2 + row.a2_tail + BUS_STEP, row.a2 + row.a2_tail + BUS_STEP, row.a2 + row.a2_tail, row.a2, row.a2]
+        columns["bus_r"][begin:end] = row.bus + np.interp(np.arange(begin, end), points, levels)
+    return Waves(time, columns, "synthetic")
 
 
 def write(waves, path):
     names = list(waves.columns)
     table = np.column_stack([waves.time] + [waves.columns[name] for name in names])
     header = " ".join(["time", *names])
-    np.savetxt(path, table, header=header, comments="", fmt="%.9e")
+    np.savetxt(path, table, header=header, comments="", fmt="%.10e")

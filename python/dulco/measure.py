@@ -118,6 +118,18 @@ def average(time, values, start, end):
     return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2) / (end - start))
 
 
+def swing(time, values, start, end):
+    """Peak-to-peak change of a sampled signal over [start, end], interpolating at both ends."""
+    time, values = _pairs(time, values, 2, "swing")
+    if not time[0] <= start < end <= time[-1]:
+        raise WaveError(f"swing: the window {start:.6g} s to {end:.6g} s does not lie inside the run")
+
+    # Collect the points of the window
+    inside = (time > start) & (time < end)
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.ptp(levels))
+
+
 def noise_sum(parts):
     """Root sum of squares of rms values, each counted as many times as it is sampled: {name: (rms, count)}."""
     if not parts:

@@ -10,18 +10,19 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureFailed
-from .reads import ROWS, add_codes, find_reads, frames
+from .reads import EDGE, ROWS, STROBED, add_codes, find_reads, frames, whole_frame
 from .waves import WaveError, Waves, finite
 
 ELECTRON = 1.602176634e-19
 SHARE = 128
 FIGURES = {
-    "column": ["transfer_error_pct", "lag_mv", "fast_row_moves_in_row"],
+    "column": ["transfer_error_pct", "transfer_error_lp_pct", "transfer_error_fast_pct", "lag_mv", "lag_lp_mv", "lag_fast_mv",
+               "mode_change_mv", "mode_change_to_fast_mv", "mode_change_to_lp_mv", "fast_row_moves_in_row"],
     "column_fast": ["transfer_error_pct"],
     "linearity": ["range_mv", "error_pct", "dark_column_v"],
-    "settling": ["row_cycle_lp_us", "row_cycle_fast_us", "sample_error_lp_mv", "sample_error_fast_mv"],
-    "offset": ["residual_mv", "raw_a1_mv"],
-    "current": ["lp_ua", "fast_ua"],
+    "settling": ["row_cycle_lp_us", "row_cycle_fast_us", "sample_error_lp_mv", "sample_error_fast_mv", "sample_error_mode_change_mv"],
+    "offset": ["residual_mv", "raw_a1_mv", "residual_lp_mv", "raw_a1_lp_mv"],
+    "current": ["lp_ua", "fast_ua", "vbp_step_mv", "idle_load_ua"],
     "noise": ["readout_uv"],
 }
 
@@ -35,37 +36,92 @@ def _ramp_table(title, reads):
 
 def _mode(group, fast, what):
     if any(read.fast != fast for read in group):
-        raise MeasureFailed(f"the {what} frame is not wholly in {'fast' if fast else 'low-power'} mode")
+        raise MeasureFailed(f"the {what} reads are not wholly in {'fast' if fast else 'low-power'} mode")
+
+
+def _lit(reads, what):
+    """Fail a run whose reads carry no photo-charge."""
+    if any(read.charge is None for read in reads):
+        raise WaveError(f"{what}: the run has no photocurrent vectors @ipdK[current] for the rows it reads")
+    if not any(read.charge > 0 for read in reads):
+        raise WaveError(f"{what}: every read has zero photo-charge, so the run carries no light")
 
 
 def _fit(group):
     return measure.transfer_fit([read.charge for read in group], [read.output for read in group])
 
 
-def _moves_in_row(waves, vdd):
-    """Changes of fast_row while a row is selected."""
+def _after_change(reads):
+    """Identities of the reads whose mode differs from the read before them."""
+    return {id(read) for before, read in zip(reads, reads[1:]) if read.fast != before.fast}
+
+
+def _moves_in_row(waves, vdd, reads):
+    """Changes of fast_row between each row's sel rise and its A2 strobe."""
     changes = waves.crossings("fast_row", vdd / 2, "rise") + waves.crossings("fast_row", vdd / 2, "fall")
-    return sum(waves.at("row", time) > 0.5 for time in changes)
+    return sum(1 for read in reads for time in changes if read.sel_rise <= time <= read.a2_time)
+
+
+# Row 0 reads after the two ramps of the column bench: name, mode and whether it is lit
+SINGLE_READS = (("low-power bright", False, True), ("low-power dark", False, False), ("low-power second dark", False, False),
+                ("first fast", True, False), ("fast bright", True, True), ("fast dark", True, False),
+                ("fast second dark", True, False), ("first low-power", False, False))
 
 
 def column(folder, vdd):
+    """Transfer error of both ramps, lag and mode change of row 0, and moves of fast_row inside a row."""
     waves = Waves.read(folder / "waves.txt")
-    low_power, fast, bright, dark, steady = frames(find_reads(waves, vdd), 5)
-    _mode(low_power, False, "first ramp")
-    for group, what in ((fast, "second ramp"), (bright, "bright"), (dark, "first dark"), (steady, "second dark")):
-        _mode(group, True, what)
-    fits = {"lp": _fit(low_power), "fast": _fit(fast)}
-    table = _ramp_table("low-power mode ramp", low_power) + [""] + _ramp_table("fast mode ramp", fast)
+    reads = find_reads(waves, vdd)
+    valid = [read for read in reads if read.valid]
+    _lit(valid, "column")
+
+    # Split the valid reads into the two ramps and the row 0 reads
+    if len(valid) != 2 * ROWS + len(SINGLE_READS):
+        raise MeasureFailed(f"expected {2 * ROWS + len(SINGLE_READS)} valid reads (two ramps and {len(SINGLE_READS)} reads of row 0), found {len(valid)}")
+    fast_ramp = whole_frame(valid[:ROWS], "fast ramp")
+    low_power_ramp = whole_frame(valid[ROWS:2 * ROWS], "low-power ramp")
+    _mode(fast_ramp, True, "fast ramp")
+    _mode(low_power_ramp, False, "low-power ramp")
+    single = dict(zip((name for name, _, _ in SINGLE_READS), valid[2 * ROWS:]))
+
+    # Check each row 0 read against the bench sequence
+    bright = min(single[name].charge for name, _, lit in SINGLE_READS if lit)
+    if not bright > 0:
+        raise MeasureFailed("a bright read of row 0 carries no charge")
+    for name, fast, lit in SINGLE_READS:
+        read = single[name]
+        if read.row != 0 or read.fast != fast:
+            raise MeasureFailed(f"the {name} read is the {read.mode} {read.where()}, not a {'fast' if fast else 'low-power'} read of row 0")
+        if not lit and not abs(read.charge) <= 0.01 * bright:
+            raise MeasureFailed(f"the {name} {read.where()} carries {read.charge * 1e15:.4f} fC, not a dark read")
+    changed = _after_change(reads)
+    for name in ("first fast", "first low-power"):
+        if id(single[name]) not in changed:
+            raise MeasureFailed(f"the {name} {single[name].where()} does not follow a mode change")
+
+    # Fit both ramps and print them
+    fits = {"lp": _fit(low_power_ramp), "fast": _fit(fast_ramp)}
+    table = _ramp_table("low-power mode ramp", low_power_ramp) + [""] + _ramp_table("fast mode ramp", fast_ramp)
+    table += ["", "row 0 reads", f"{'read':<22} {'charge_fC':>10} {'A1-A2_mV':>10}"]
+    table += [f"{name:<22} {read.charge * 1e15:>10.4f} {read.output * 1e3:>10.3f}" for name, read in single.items()]
     (folder / "ramp.txt").write_text("\n".join(table) + "\n")
     print("\n".join(table))
 
-    # Compare the dark frame after a bright one with the dark frame after it, row by row
-    lag = max(abs(first.output - second.output) for first, second in zip(dark, steady))
-    values = {"transfer_error_pct": max(fit.error_pct for fit in fits.values()), "lag_mv": lag * 1e3,
-              "fast_row_moves_in_row": _moves_in_row(waves, vdd)}
-    for mode, fit in fits.items():
-        values[f"gain_{mode}_uv_per_e"] = fit.gain * ELECTRON * 1e6
-        values[f"transfer_error_{mode}_pct"] = fit.error_pct
+    # Compare the dark reads after a bright one, and the first read after each mode change with a steady dark read
+    parts = {
+        "lag_lp": abs(single["low-power dark"].output - single["low-power second dark"].output),
+        "lag_fast": abs(single["fast dark"].output - single["fast second dark"].output),
+        "mode_change_to_fast": abs(single["first fast"].output - single["fast second dark"].output),
+        "mode_change_to_lp": abs(single["first low-power"].output - single["low-power second dark"].output),
+    }
+    values = {"transfer_error_pct": max(fit.error_pct for fit in fits.values())}
+    values |= {f"transfer_error_{mode}_pct": fit.error_pct for mode, fit in fits.items()}
+    values["lag_mv"] = max(parts["lag_lp"], parts["lag_fast"]) * 1e3
+    values |= {f"{name}_mv": parts[name] * 1e3 for name in ("lag_lp", "lag_fast")}
+    values["mode_change_mv"] = max(parts["mode_change_to_fast"], parts["mode_change_to_lp"]) * 1e3
+    values |= {f"{name}_mv": parts[name] * 1e3 for name in ("mode_change_to_fast", "mode_change_to_lp")}
+    values["fast_row_moves_in_row"] = _moves_in_row(waves, vdd, reads)
+    values |= {f"gain_{mode}_uv_per_e": fit.gain * ELECTRON * 1e6 for mode, fit in fits.items()}
     return values
 
 
@@ -73,6 +129,7 @@ def column_fast(folder, vdd):
     waves = Waves.read(folder / "waves.txt")
     ramp, = frames(find_reads(waves, vdd), 1)
     _mode(ramp, True, "ramp")
+    _lit(ramp, "column_fast")
     fit = _fit(ramp)
     print("\n".join(_ramp_table("fast mode ramp", ramp)))
     return {"transfer_error_pct": fit.error_pct, "gain_fast_uv_per_e": fit.gain * ELECTRON * 1e6}
@@ -82,137 +139,333 @@ def linearity(folder, vdd):
     waves = Waves.read(folder / "waves.txt")
     reads = [read for group in frames(find_reads(waves, vdd), 2) for read in group]
     _mode(reads, True, "linearity")
+    _lit(reads, "linearity")
+    if reads[0].col is None:
+        raise WaveError("linearity: the run has no vector col")
     reads.sort(key=lambda read: read.charge)
     print("\n".join(_ramp_table("fast mode ramp past saturation", reads)))
     charges, outputs = [read.charge for read in reads], [read.output for read in reads]
-    if reads[0].col is None:
-        raise WaveError("linearity: the run has no vector col")
     return {"range_mv": measure.linear_range(charges, outputs) * 1e3, "error_pct": measure.linearity_error(charges, outputs),
             "dark_column_v": reads[0].col}
 
 
-def _drift(waves, name, window):
-    """Slope of a hold node over the second half of a held-open sample phase, where only dark current still moves it."""
-    start, end = window
-    inside = (waves.time >= (start + end) / 2) & (waves.time <= end)
-    if inside.sum() < 3:
-        raise WaveError(f"settling: the held-open phase from {start * 1e6:.4f} us has too few points to fit its drift")
-    return float(np.polyfit(waves.time[inside], waves[name][inside], 1)[0])
+# Sample phases up to 1.5 times the mode's shortest are normal, from 5 times on they are held open
+NORMAL_STRETCH = 1.5
+OPEN_STRETCH = 5.0
+SAMPLE_LIMIT = 1e-3
+
+# A held-open value counts as settled when it moves less than a fifth of the sample limit over the second half of its
+# phase. The margin covers the few percent by which the pixel follower's local gain differs from the measured gain
+# while dark current moves the floating diffusion.
+OPEN_MOVE_LIMIT = 0.2e-3
+
+# The full and dark held-open reads must step the floating diffusion by at least this much to give its gain
+GAIN_STEP = 0.05
 
 
-def _settling_mode(waves, reads, fast, name):
-    """Worst sample error of one mode against the held-open reads of the same charge, and the dark drift seen.
-
-    The bench photodiode leaks, so every hold value drifts with the time since its pixel's reset. Each sample is
-    referred back to its reset with the drift that the held-open phase shows, which leaves only the settling error."""
-    ours = [read for read in reads if read.fast == fast and read.valid]
+def _phases(reads, fast):
+    """(normal, held open) reads of one mode, by the lengths of their sample phases."""
+    mode = "fast" if fast else "low-power"
+    ours = [read for read in reads if read.fast == fast]
     if not ours:
-        raise MeasureFailed(f"no valid read in {name} mode")
-    shortest = min(read.shs[1] - read.shs[0] for read in ours)
-    normal = [read for read in ours if read.shs[1] - read.shs[0] < 1.5 * shortest]
-    paused = [read for read in ours if read.shs[1] - read.shs[0] > 5 * shortest and read.shr[1] - read.shr[0] > 5 * shortest]
-    if not paused:
-        raise MeasureFailed(f"no read in {name} mode has its sample phases held open")
-
-    # Pair each held-open read with the normal read of the same charge
-    errors, drifts = [], []
-    for slow in paused:
-        twin = min(normal, key=lambda read: abs(read.charge - slow.charge))
-        if abs(twin.charge - slow.charge) > 0.01 * abs(slow.charge) + 1e-18:
-            raise MeasureFailed(f"no normal read in {name} mode has the charge {slow.charge * 1e15:.4f} fC")
-        signal_drift, reset_drift = _drift(waves, "hold_s", slow.shs), _drift(waves, "hold_r", slow.shr)
-        drifts += [signal_drift, reset_drift]
-
-        def signal(read):
-            return read.hold_s - signal_drift * (read.shs[1] - read.reset_before)
-
-        def reset(read):
-            return read.hold_r - reset_drift * (read.shr[1] - read.own_reset)
-
-        errors.append(measure.sample_error([signal(twin), reset(twin)], [signal(slow), reset(slow)]))
-    return max(errors), len(paused), max(drifts, key=abs)
+        raise MeasureFailed(f"no read in {mode} mode")
+    shortest = min(min(read.shs[1] - read.shs[0], read.shr[1] - read.shr[0]) for read in ours)
+    normal, held = [], []
+    for read in ours:
+        lengths = (read.shs[1] - read.shs[0], read.shr[1] - read.shr[0])
+        if max(lengths) < NORMAL_STRETCH * shortest:
+            normal.append(read)
+        elif min(lengths) > OPEN_STRETCH * shortest:
+            held.append(read)
+        else:
+            raise MeasureFailed(f"the {read.where()} samples for {lengths[0] * 1e6:.3f} us and {lengths[1] * 1e6:.3f} us, "
+                                f"neither normal nor held open against {shortest * 1e6:.3f} us")
+    return normal, held
 
 
-def _cycle(reads, fast):
-    """The sel-to-sel period of rows that run at the sequencer's own pace in one mode."""
-    steps = []
-    for read, after in zip(reads, reads[1:]):
-        if read.fast == fast and after.fast == fast:
-            shortest = min(one.shs[1] - one.shs[0] for one in reads if one.fast == fast)
-            if read.shs[1] - read.shs[0] < 1.5 * shortest:
-                steps.append(after.sel_rise - read.sel_rise)
+def _referred(read, gain):
+    """Held samples less the floating diffusion's share at their sampling instants."""
+    return [read.hold_s - gain * read.pd_s, read.hold_r - gain * read.pd_r]
+
+
+def _open_move(waves, read, gain):
+    """Largest swing of the referred hold nodes over the second half of each held-open sample phase."""
+    moves = []
+    for name, phase in (("hold_s", read.shs), ("hold_r", read.shr)):
+        referred = waves[name] - gain * waves[f"pd{read.row}"]
+        moves.append(measure.swing(waves.time, referred, (phase[0] + phase[1]) / 2, phase[1] - EDGE))
+    return max(moves)
+
+
+def _settling_mode(waves, reads, fast, changed):
+    """Floating-diffusion gain, full-scale hold step, held-open swing and (read, error, twin) of every normal row of one mode.
+
+    Each normal row is compared with the held-open read of the same charge, both referred to their floating
+    diffusions at the sampling instants. Dark current then cancels without being carried past either phase."""
+    mode = "fast" if fast else "low-power"
+    normal, held = _phases(reads, fast)
+    normal = [read for read in normal if read.valid]
+    held = [read for read in held if read.valid and id(read) not in changed]
+    if not normal:
+        raise MeasureFailed(f"no normal frame read in {mode} mode")
+
+    # Take the gain from the full and the dark held-open reads
+    if len(held) < 2:
+        raise MeasureFailed(f"the run needs a full and a dark held-open read in steady {mode} mode, it has {len(held)}")
+    full, dark = max(held, key=lambda read: read.charge), min(held, key=lambda read: read.charge)
+    if not dark.pd_s - full.pd_s >= GAIN_STEP:
+        raise MeasureFailed(f"the held-open reads in {mode} mode step the floating diffusion by {(dark.pd_s - full.pd_s) * 1e3:.1f} mV, "
+                            f"less than {GAIN_STEP * 1e3:g} mV")
+    gain = (dark.hold_s - full.hold_s) / (dark.pd_s - full.pd_s)
+    if not gain > 0:
+        raise MeasureFailed(f"the floating-diffusion-to-hold gain in {mode} mode is {gain:.4g}, not positive")
+    move = max(_open_move(waves, read, gain) for read in held)
+
+    # Pair each normal row with the held-open read of its charge
+    rows = []
+    for read in normal:
+        twin = min(held, key=lambda other: abs(other.charge - read.charge))
+        if abs(twin.charge - read.charge) > 0.01 * max(abs(read.charge), abs(twin.charge)) + 1e-18:
+            raise MeasureFailed(f"no held-open read in {mode} mode carries the {read.charge * 1e15:.4f} fC of the {read.where()}")
+        rows.append((read, measure.sample_error(_referred(read, gain), _referred(twin, gain)), twin))
+    return gain, dark.hold_s - full.hold_s, move, rows
+
+
+def _cycle(reads, normal):
+    """The longest sel-to-sel period from a normal row of one mode to the row after it."""
+    ours = {id(read) for read in normal}
+    steps = [after.sel_rise - read.sel_rise for read, after in zip(reads, reads[1:]) if id(read) in ours]
     if not steps:
-        raise MeasureFailed(f"no whole row in {'fast' if fast else 'low-power'} mode")
+        raise MeasureFailed("no normal row is followed by another row")
     return max(steps)
 
 
 def settling(folder, vdd):
+    """Row cycle of each mode, given only where every normal row's held samples lie within 1 mV of their settled values."""
     waves = Waves.read(folder / "waves.txt")
     reads = find_reads(waves, vdd)
-    if any(read.hold_s is None or read.hold_r is None for read in reads):
+    valid = [read for read in reads if read.valid]
+    if any(read.hold_s is None or read.hold_r is None for read in valid):
         raise WaveError("settling: the run has no vectors hold_s and hold_r")
-    values = {}
+    if any(read.pd_s is None for read in valid):
+        raise WaveError("settling: the run lacks the floating-diffusion vector of a row it reads (pd0 to pd15)")
+    _lit(valid, "settling")
+    changed = _after_change(reads)
+
+    # Measure each mode
+    values, table, after_change = {}, [], []
     for fast, name in ((False, "lp"), (True, "fast")):
-        error, pairs, drift = _settling_mode(waves, reads, fast, name)
-        cycle = _cycle(reads, fast)
-        values[f"dark_drift_{name}_mv_per_us"] = drift * 1e-3
+        gain, step, move, rows = _settling_mode(waves, reads, fast, changed)
+        cycle = _cycle(reads, _phases(reads, fast)[0])
+        error = max(error for _, error, _ in rows)
+        settled = move < OPEN_MOVE_LIMIT
         values[f"sel_period_{name}_us"] = cycle * 1e6
+        values[f"fd_gain_{name}"] = gain
+        values[f"full_step_{name}_mv"] = step * 1e3
+        values[f"held_open_move_{name}_mv"] = move * 1e3
+        values[f"normal_rows_{name}"] = len(rows)
+        values[f"fd_shift_{name}_mv"] = max(max(abs(read.pd_s - twin.pd_s), abs(read.pd_r - twin.pd_r)) for read, _, twin in rows) * 1e3
+        for read, row_error, twin in rows:
+            first = id(read) in changed
+            signal, reset = (abs(ours - theirs) for ours, theirs in zip(_referred(read, gain), _referred(twin, gain)))
+            table.append(f"{read.row:>4} {read.mode:>10} {read.charge * 1e15:>10.4f} {signal * 1e3:>10.4f} {reset * 1e3:>10.4f} "
+                         f"{'yes' if first else 'no':>13}")
+            if first:
+                after_change.append((row_error, settled))
+
+        # Give the row cycle only over settled references and samples
+        if not settled:
+            print(f"the held-open {name} reads move {move * 1e3:.4f} mV over the second half of a phase, "
+                  f"not less than {OPEN_MOVE_LIMIT * 1e3:g} mV, so they are no settled reference")
+            values[f"sample_error_{name}_mv"] = values[f"row_cycle_{name}_us"] = "failed"
+            continue
         values[f"sample_error_{name}_mv"] = error * 1e3
-        values[f"settled_pairs_{name}"] = pairs
-        if error <= 1e-3:
-            values[f"row_cycle_{name}_us"] = cycle * 1e6
-        else:
-            values[f"row_cycle_{name}_us"] = "failed"
-            print(f"the {name} row cycle is not given because a sample lies {error * 1e3:.3f} mV from its settled value")
+        values[f"row_cycle_{name}_us"] = cycle * 1e6 if error <= SAMPLE_LIMIT else "failed"
+        if error > SAMPLE_LIMIT:
+            print(f"the {name} row cycle is not given because a held sample lies {error * 1e3:.4f} mV from its settled value")
+
+    # Print every normal row and the first row after a mode change
+    print(f"{'row':>4} {'mode':>10} {'charge_fC':>10} {'signal_mV':>10} {'reset_mV':>10} {'after_change':>13}")
+    print("\n".join(table))
+    if not after_change:
+        raise MeasureFailed("the run holds no normal frame read right after a mode change")
+    worst = max(error for error, _ in after_change)
+    values["sample_error_mode_change_mv"] = worst * 1e3 if all(settled for _, settled in after_change) else "failed"
     return values
 
 
+# Working windows of a live column at each strobe: follower Vsg, hold range and the bus load's headroom
+FOLLOWER_VSG = (0.15, 1.2)
+HOLD_FLOOR = 0.2
+HOLD_ROOM = 0.3
+LOAD_ROOM = 0.15
+
+
+def _working(read, vdd):
+    """Fail a read whose bus lines or hold nodes leave a live column's windows at either strobe."""
+    for name in STROBED:
+        if name not in read.strobed:
+            raise WaveError(f"offset: the run has no vector {name}")
+    for strobe, index in (("A1", 0), ("A2", 1)):
+        for side in ("s", "r"):
+            bus, hold = read.strobed[f"bus_{side}"][index], read.strobed[f"hold_{side}"][index]
+            where = f"at the {strobe} strobe of the {read.mode} {read.where()}"
+            if not HOLD_FLOOR <= hold <= vdd - HOLD_ROOM:
+                raise MeasureFailed(f"hold_{side} is {hold:.3f} V {where}, outside {HOLD_FLOOR:g} V to {vdd - HOLD_ROOM:.2f} V")
+            if not FOLLOWER_VSG[0] <= bus - hold <= FOLLOWER_VSG[1]:
+                raise MeasureFailed(f"bus_{side} lies {bus - hold:.3f} V above hold_{side} {where}, "
+                                    f"outside a follower's {FOLLOWER_VSG[0]:g} V to {FOLLOWER_VSG[1]:g} V")
+            if bus > vdd - LOAD_ROOM:
+                raise MeasureFailed(f"bus_{side} is {bus:.3f} V {where}, above the bus load's limit of {vdd - LOAD_ROOM:.2f} V")
+
+
 def offset(folder, vdd):
+    """Residual offset of a zero-signal row read after its own reset, in steady fast and steady low-power mode."""
     waves = Waves.read(folder / "waves.txt")
-    second = [read for read in find_reads(waves, vdd) if read.valid and read.row == 0]
-    if not second:
-        raise MeasureFailed("row 0 is never read after its first reset")
-    read = second[0]
-    return {"residual_mv": read.output * 1e3, "raw_a1_mv": read.a1 * 1e3, "a2_mv": read.a2 * 1e3}
+    reads = find_reads(waves, vdd)
+    valid = [read for read in reads if read.valid]
+
+    # Check the sequence: steady fast, first low power, steady low power, all of row 0
+    if [read.fast for read in valid] != [True, False, False] or any(read.row != 0 for read in valid):
+        found = ", ".join(f"{read.mode} row {read.row}" for read in valid) or "none"
+        raise MeasureFailed(f"the valid reads are {found}, not fast, low power and low power of row 0")
+    steady_fast, first_low_power, steady_low_power = valid
+    changed = _after_change(reads)
+    if id(steady_fast) in changed or id(first_low_power) not in changed or id(steady_low_power) in changed:
+        raise MeasureFailed("the mode changes elsewhere than before the first low-power read")
+
+    # Check that the column works in every read
+    for read in valid:
+        print(f"{read.mode} {read.where()}: A1 {read.a1 * 1e3:.4f} mV, A2 {read.a2 * 1e3:.4f} mV, "
+              + ", ".join(f"{name} {level[0]:.3f} V" for name, level in read.strobed.items()))
+        _working(read, vdd)
+    return {"residual_mv": steady_fast.output * 1e3, "raw_a1_mv": steady_fast.a1 * 1e3, "a2_mv": steady_fast.a2 * 1e3,
+            "residual_lp_mv": steady_low_power.output * 1e3, "raw_a1_lp_mv": steady_low_power.a1 * 1e3,
+            "a2_lp_mv": steady_low_power.a2 * 1e3, "residual_first_lp_mv": first_low_power.output * 1e3}
 
 
-def _window(waves, vdd, fast):
-    """(start, end, rows): the longest run of whole rows in one mode, leaving out the first row of each run."""
+CURRENT_ROWS = {"fast": 4, "lp": 2}
+
+
+def _window(waves, vdd, fast, wanted):
+    """(start, end) of the first `wanted` whole rows of the longest run of rows in one mode, leaving out the run's first row.
+
+    A row runs from its sel rise to the next row's, so current that varies inside a row is averaged over whole rows.
+    A run with fewer whole rows than wanted has failed."""
+    mode = "fast" if fast else "low-power"
     rises = waves.crossings("row", 0.5, "rise")
     modes = [waves.at("fast_row", time) > vdd / 2 for time in rises]
+
+    # Count the whole rows of each run after its first row
     best, index = None, 0
-    while index < len(rises) - 1:
-        if modes[index] != fast:
-            index += 1
-            continue
+    while index < len(rises):
         last = index
-        while last + 1 < len(rises) - 1 and modes[last + 1] == fast:
+        while last + 1 < len(rises) and modes[last + 1] == modes[index]:
             last += 1
-        if last > index and (best is None or last - index > best[2]):
-            best = (rises[index + 1], rises[last + 1], last - index)
+        whole = min(last, len(rises) - 2) - index
+        if modes[index] == fast and (best is None or whole > best[1]):
+            best = (index + 1, whole)
         index = last + 1
-    if best is None:
-        raise MeasureFailed(f"no two whole rows follow each other in {'fast' if fast else 'low-power'} mode")
-    return best
+    if best is None or best[1] < wanted:
+        found = 0 if best is None else max(best[1], 0)
+        raise MeasureFailed(f"the run holds {found} whole {mode} rows after the first, not the {wanted} that the bench scans")
+    first = best[0]
+    return rises[first], rises[first + wanted]
+
+
+def _mean(waves, charge, start, end):
+    """Average current over [start, end] from the running charge that the deck integrated before it resampled the run.
+
+    The supply currents hold spikes of a few ns at the column select edges, which a resampled current would miss."""
+    if not waves.time[0] <= start < end <= waves.time[-1]:
+        raise WaveError(f"current: the window {start:.6g} s to {end:.6g} s does not lie inside the run")
+    return (waves.at(charge, end) - waves.at(charge, start)) / (end - start)
+
+
+def _reads_inside(waves, vdd, start, end):
+    """(read start, A1, A2) of every read that starts inside [start, end]. A read starts where its row's sel falls."""
+    level = vdd / 2
+    firsts, seconds = waves.crossings("a1_strobe", level, "fall"), waves.crossings("a2_strobe", level, "fall")
+    reads = []
+    for begin in waves.crossings("row", 0.5, "fall"):
+        if not start <= begin < end:
+            continue
+        a1 = [time for time in firsts if time > begin]
+        a2 = [time for time in seconds if a1 and time > a1[0]]
+        if not a2:
+            raise MeasureFailed(f"the read from {begin * 1e6:.4f} us has no A1 and A2 strobe")
+        reads.append((begin, a1[0], a2[0]))
+    if not reads:
+        raise MeasureFailed(f"no read starts between {start * 1e6:.4f} us and {end * 1e6:.4f} us")
+    return reads
+
+
+def _bias_disturbance(waves, reads, lead=5e-9):
+    """Worst vbp moves of the reads from its level just before each read: (at A1, at A2, peak through the read)."""
+    steps, settled, peaks = [], [], []
+    for begin, a1, a2 in reads:
+        before = waves.at("vbp", begin - lead)
+        inside = (waves.time >= begin) & (waves.time <= a2)
+        steps.append(abs(waves.at("vbp", a1) - before))
+        settled.append(abs(waves.at("vbp", a2) - before))
+        peaks.append(float(np.max(np.abs(waves["vbp"][inside] - before), initial=0.0)))
+    return max(steps), max(settled), max(peaks)
+
+
+IDLE_SETTLE = 50e-9
+
+
+def _idle_load(waves, vdd, start, end):
+    """Average current of the column's bus loads between reads inside [start, end].
+
+    Each pause runs from one clock after a colsel_n rise, which leaves out the loads' turn-off, to the next fall.
+    The current comes from the running charge q_load."""
+    level = vdd / 2
+    falls = waves.crossings("colsel_n", level, "fall")
+    charge, length = 0.0, 0.0
+    for edge in waves.crossings("colsel_n", level, "rise"):
+        rise = edge + IDLE_SETTLE
+        later = [time for time in falls if time > rise]
+        if not later or rise < start or later[0] > end:
+            continue
+        charge += waves.at("q_load", later[0]) - waves.at("q_load", rise)
+        length += later[0] - rise
+    if length <= 0:
+        raise MeasureFailed(f"no whole pause between reads lies between {start * 1e6:.4f} us and {end * 1e6:.4f} us")
+    return charge / length
 
 
 def current(folder, vdd):
+    """Supply current per column in each mode, the vbp disturbance at the reads and the bus loads' current between them.
+
+    The analog supply feeds the column and the lumped 127 others, and the bias is shared by all 128."""
     waves = Waves.read(folder / "waves.txt")
     add_codes(waves, vdd)
-    values = {}
+    values, worst = {}, {"vbp_step_mv": [], "vbp_settled_mv": [], "vbp_peak_mv": [], "idle_load_ua": []}
     for fast, name in ((False, "lp"), (True, "fast")):
-        start, end, rows = _window(waves, vdd, fast)
-        analog = measure.average(waves.time, waves["i_analog"], start, end)
-        bias = measure.average(waves.time, waves["i_bias"], start, end)
-        values[f"{name}_ua"] = (analog + bias / SHARE) * 1e6
-        values[f"{name}_column_ua"] = analog * 1e6
+        start, end = _window(waves, vdd, fast, CURRENT_ROWS[name])
+        print(f"averaging {CURRENT_ROWS[name]} whole {name} rows from {start * 1e6:.4f} us to {end * 1e6:.4f} us")
+        # Share the array's analog supply and the bias among the 128 columns that draw them
+        analog, bias = _mean(waves, "q_analog", start, end), _mean(waves, "q_bias", start, end)
+        values[f"{name}_ua"] = (analog + bias) / SHARE * 1e6
+        values[f"{name}_array_ua"] = analog * 1e6
         values[f"{name}_bias_ua"] = bias * 1e6
-        values[f"{name}_rows"] = rows
+        values[f"{name}_rows"] = CURRENT_ROWS[name]
+
+        # Take the bias disturbance at each read and the bus load current between reads
+        step, settled, peak = _bias_disturbance(waves, _reads_inside(waves, vdd, start, end))
+        idle = _idle_load(waves, vdd, start, end)
+        for figure, value in (("vbp_step_mv", step * 1e3), ("vbp_settled_mv", settled * 1e3), ("vbp_peak_mv", peak * 1e3),
+                              ("idle_load_ua", idle * 1e6)):
+            values[f"{figure[:-3]}_{name}{figure[-3:]}"] = value
+            worst[figure].append(value)
+    values |= {figure: max(found) for figure, found in worst.items()}
     return values
 
 
 NOISE_PARTS = {"sample": 2, "crowbar": 1, "follower": 2}
-FOLLOWER_STAGE = re.compile(r"\.x(follower|load)_[sr]\.")
+FOLLOWER_STAGE = re.compile(r"\.x(follower|load)_([sr])\.")
+STAGE_DEVICES = ("follower_s", "follower_r", "load_s", "load_r")
 
 
 def _printed(text, name, where):
@@ -245,21 +498,40 @@ def noise(folder, vdd):
     """Sampled noise of each stage, from the .noise runs of the deck.
 
     The sampling and crowbar stages are whole .noise totals printed in run.log. The follower stage is the
-    root sum of the devices of both output followers and both bus loads, from follower_noise.txt."""
+    root sum of the devices of both output followers and both bus loads, from follower_noise.txt. Every
+    stage, and each of the four blocks of the follower stage, must be present with a positive total."""
     log, devices = folder / "run.log", folder / "follower_noise.txt"
     for path in (log, devices):
         if not path.is_file():
             raise WaveError(f"noise: {path} is missing")
     text = log.read_text(errors="replace")
     found = {name: _printed(text, f"noise_{name}_v", "run.log") for name in ("sample", "crowbar")}
-    stage = [value for name, value in device_noise(devices.read_text(errors="replace")).items() if FOLLOWER_STAGE.search(name)]
-    if not stage:
-        raise WaveError("noise: no device of the followers or bus loads is in follower_noise.txt")
-    found["follower"] = measure.noise_sum({str(k): (value, 1) for k, value in enumerate(stage)})
+    for name, value in found.items():
+        if not value > 0:
+            raise WaveError(f"noise: the {name} stage total is {value:.4g} V, not positive")
+
+    # Sort the follower stage's devices by block
+    blocks = {block: [] for block in STAGE_DEVICES}
+    for name, value in device_noise(devices.read_text(errors="replace")).items():
+        match = FOLLOWER_STAGE.search(name)
+        if match:
+            blocks[f"{match[1]}_{match[2]}"].append(value)
+    for block, parts in blocks.items():
+        if not parts:
+            raise WaveError(f"noise: no device of {block} is in follower_noise.txt")
+    totals = {block: measure.noise_sum({str(k): (value, 1) for k, value in enumerate(parts)}) for block, parts in blocks.items()}
+    for block, value in totals.items():
+        if not value > 0:
+            raise WaveError(f"noise: the devices of {block} give {value:.4g} V, not a positive total")
+
+    found["follower"] = measure.noise_sum({block: (value, 1) for block, value in totals.items()})
     total = measure.noise_sum({name: (found[name], count) for name, count in NOISE_PARTS.items()})
     values = {"readout_uv": total * 1e6}
     values |= {f"{name}_uv": found[name] * 1e6 for name in NOISE_PARTS}
-    values["follower_devices"] = len(stage)
+    values |= {f"{block}_uv": value * 1e6 for block, value in totals.items()}
+    loads = totals["load_s"] ** 2 + totals["load_r"] ** 2
+    values["load_share_pct"] = 100 * loads / found["follower"] ** 2
+    values["follower_devices"] = sum(len(parts) for parts in blocks.values())
     return values
 
 

@@ -5,12 +5,17 @@ import dataclasses
 import numpy as np
 
 from .measure import MeasureFailed
-from .waves import WaveError
 
 ROWS = 16
 
-# Row codes change on the sample grid, so their edges may trail a switch edge of the same clock by a grid step
-GRID = 10e-9
+# Edges of one clock may cross half the supply a little apart
+EDGE = 5e-9
+
+# Read a hold node 20 ns after its sampling edge, once its switch is off and before the next switch moves
+HOLD_DELAY = 20e-9
+
+# Read these nodes at both strobes where the run has them
+STROBED = ("bus_s", "bus_r", "hold_s", "hold_r")
 
 
 @dataclasses.dataclass
@@ -19,19 +24,23 @@ class Read:
 
     row: int
     sel_rise: float
+    sel_fall: float
     shs: tuple
     shr: tuple
+    own_reset: tuple
     a1_time: float
     a2_time: float
     a1: float
     a2: float
     fast: bool
     reset_before: float = None
-    own_reset: float = None
     charge: float = None
     hold_s: float = None
     hold_r: float = None
+    pd_s: float = None
+    pd_r: float = None
     col: float = None
+    strobed: dict = dataclasses.field(default_factory=dict)
 
     @property
     def output(self):
@@ -39,20 +48,15 @@ class Read:
 
     @property
     def valid(self):
-        """Only a row that the sequencer has reset before is a frame read."""
+        """Only a row that the sequencer has reset before its signal sample is a frame read."""
         return self.reset_before is not None
 
+    @property
+    def mode(self):
+        return "fast" if self.fast else "low-power"
 
-def _row_at(waves, name, time):
-    code = round(waves.at(name, time))
-    if not 1 <= code <= ROWS:
-        raise MeasureFailed(f"no single row drives {name} at {time * 1e6:.4f} us (code {code})")
-    return code - 1
-
-
-def _last_before(pulses, time):
-    earlier = [pulse for pulse in pulses if pulse[1] < time]
-    return earlier[-1] if earlier else None
+    def where(self):
+        return f"row {self.row} read at {self.a1_time * 1e6:.4f} us"
 
 
 def add_codes(waves, vdd):
@@ -73,57 +77,126 @@ def add_codes(waves, vdd):
             waves.columns[f"q{k}"] = np.concatenate(([0.0], np.cumsum(steps)))
 
 
-def find_reads(waves, vdd, settle=20e-9, lead=5e-9):
-    """Every complete read in the run, in time order.
+def _line_pulses(waves, prefix, level):
+    """(rise, fall, row) of every pulse on the lines prefix0 to prefix15, in time order."""
+    return sorted((rise, fall, k) for k in range(ROWS) for rise, fall in waves.pulses(f"{prefix}{k}", level))
 
-    Needs shs, shr, a1_strobe, a2_strobe, bus_s, bus_r, fast_row and the rows' lines (see add_codes).
-    Where the run holds each pixel's charge, a read gets the charge delivered since its row's previous reset.
-    hold_s, hold_r and col are sampled where present."""
+
+def _selects(waves, level):
+    """(rise, fall, row) of every sel pulse in time order, with fall None for a pulse cut by the end of the run."""
+    found = []
+    for k in range(ROWS):
+        falls = waves.crossings(f"sel{k}", level, "fall")
+        for rise in waves.crossings(f"sel{k}", level, "rise"):
+            later = [fall for fall in falls if fall > rise]
+            found.append((rise, later[0] if later else None, k))
+    return sorted(found)
+
+
+def _inside(times, start, end):
+    return [time for time in times if start <= time < end]
+
+
+def _read_row(waves, level, select, end, pieces):
+    """The read of one sel pulse, or a text saying which part is missing or out of order.
+
+    The row's window runs from its sel rise to the next sel rise, both taken a little early, since shs rises
+    on the same clock edge as sel."""
+    rise, fall, row = select
+    shs, shr, resets, firsts, seconds = pieces
+    if fall is None:
+        return "no sel fall"
+
+    # Take the row's samples, its own reset and its strobes before the next sel
+    start, end = rise - EDGE, end - EDGE
+    signal = [pulse for pulse in shs if start <= pulse[0] < end]
+    reset = [pulse for pulse in shr if start <= pulse[0] < end]
+    own = [pulse for pulse in resets if start <= pulse[0] < end]
+    if len(signal) != 1 or len(reset) != 1:
+        return f"{len(signal)} shs and {len(reset)} shr pulses"
+    signal, reset = signal[0], reset[0]
+    if [pulse[2] for pulse in own] != [row]:
+        return f"rst pulses of rows {[pulse[2] for pulse in own]} instead of its own alone"
+    own = own[0][:2]
+    if not (signal[1] + HOLD_DELAY < own[0] and own[1] < reset[0]):
+        return "its rst pulse outside the gap between its samples"
+
+    # Find one A1 and then one A2, both after the reset sample
+    a1_times, a2_times = _inside(firsts, start, end), _inside(seconds, start, end)
+    if len(a1_times) != 1 or len(a2_times) != 1:
+        return f"{len(a1_times)} a1_strobe and {len(a2_times)} a2_strobe falls"
+    a1_time, a2_time = a1_times[0], a2_times[0]
+    if not reset[1] + HOLD_DELAY < a1_time < a2_time:
+        return "its strobes out of order with its reset sample"
+    if not fall < a1_time:
+        return "sel still high at its A1 strobe"
+
+    # Sample the outputs at the strobes' falling edges, with no lead time
+    read = Read(row, rise, fall, signal, reset, own, a1_time, a2_time,
+                waves.at("bus_r", a1_time) - waves.at("bus_s", a1_time),
+                waves.at("bus_r", a2_time) - waves.at("bus_s", a2_time),
+                waves.at("fast_row", (signal[0] + signal[1]) / 2) > level)
+    for name in STROBED:
+        if name in waves.columns:
+            read.strobed[name] = (waves.at(name, a1_time), waves.at(name, a2_time))
+
+    # Take each hold node after its switch opens, and the floating diffusion at the sampling instant
+    if "hold_s" in waves.columns:
+        read.hold_s = waves.at("hold_s", signal[1] + HOLD_DELAY)
+    if "hold_r" in waves.columns:
+        read.hold_r = waves.at("hold_r", reset[1] + HOLD_DELAY)
+    if f"pd{row}" in waves.columns:
+        read.pd_s, read.pd_r = waves.at(f"pd{row}", signal[1]), waves.at(f"pd{row}", reset[1])
+    if "col" in waves.columns:
+        read.col = waves.at("col", signal[1])
+    return read
+
+
+def find_reads(waves, vdd):
+    """Every read in the run, in time order.
+
+    A read belongs to one sel pulse and must hold, before the next sel rises, one shs pulse, the row's own rst
+    pulse, one shr pulse, then one a1_strobe fall and one a2_strobe fall. A row that breaks this order fails the
+    run, because its outputs could be taken from another row. Only a row cut by the end of the run is left out.
+    Needs shs, shr, a1_strobe, a2_strobe, bus_s, bus_r, fast_row, sel0 to sel15 and rst0 to rst15. Where the run
+    holds each pixel's photocurrent, a read gets the charge delivered since its row's previous reset. The hold
+    nodes, the floating diffusions pd0 to pd15 and col are sampled where present."""
     level = vdd / 2
     add_codes(waves, vdd)
-    shs, shr = waves.pulses("shs", level), waves.pulses("shr", level)
-    selects, resets = waves.pulses("row", 0.5), waves.pulses("reset", 0.5)
-    reset_rows = [(_row_at(waves, "reset", (rise + fall) / 2), rise, fall) for rise, fall in resets]
-    seconds = waves.crossings("a2_strobe", level, "fall")
+    selects = _selects(waves, level)
+    resets = _line_pulses(waves, "rst", level)
+    pieces = (waves.pulses("shs", level), waves.pulses("shr", level), resets,
+              waves.crossings("a1_strobe", level, "fall"), waves.crossings("a2_strobe", level, "fall"))
 
     found = []
-    for a1_time in waves.crossings("a1_strobe", level, "fall"):
-        # Pair the strobes and samples
-        later = [time for time in seconds if time > a1_time]
-        signal, reset = _last_before(shs, a1_time), _last_before(shr, a1_time)
-        select = _last_before([(rise, rise) for rise, _ in selects], a1_time)
-        if not later or signal is None or reset is None or select is None:
-            continue
-        if not select[0] <= signal[0] + GRID and signal[0] < signal[1] < reset[0] < reset[1] < a1_time:
-            raise MeasureFailed(f"the samples before the read at {a1_time * 1e6:.4f} us are out of order")
-        row = _row_at(waves, "row", (signal[0] + signal[1]) / 2)
-        if _row_at(waves, "row", (reset[0] + reset[1]) / 2) != row:
-            raise MeasureFailed(f"the row changes between the samples of the read at {a1_time * 1e6:.4f} us")
+    for index, select in enumerate(selects):
+        last = index + 1 == len(selects)
+        end = waves.time[-1] + EDGE if last else selects[index + 1][0]
+        read = _read_row(waves, level, select, end, pieces)
+        if isinstance(read, str):
+            if last:
+                print(f"the run ends inside the read of row {select[2]} from {select[0] * 1e6:.4f} us, which is left out")
+                continue
+            raise MeasureFailed(f"row {select[2]} selected at {select[0] * 1e6:.4f} us has {read} before the next sel")
 
-        # Sample the outputs at the strobes
-        a2_time = later[0]
-        read = Read(row, select[0], signal, reset, a1_time, a2_time,
-                    waves.at("bus_r", a1_time - lead) - waves.at("bus_s", a1_time - lead),
-                    waves.at("bus_r", a2_time - lead) - waves.at("bus_s", a2_time - lead),
-                    waves.at("fast_row", a1_time) > level)
-        for name, time in (("hold_s", signal[1] + settle), ("hold_r", reset[1] + settle), ("col", signal[1])):
-            if name in waves.columns:
-                setattr(read, name, waves.at(name, time))
-
-        # Count the charge since the previous reset
-        own = [fall for code, rise, fall in reset_rows if code == row and signal[1] < rise and fall < reset[0]]
-        before = [fall for code, rise, fall in reset_rows if code == row and fall < signal[0]]
-        if len(own) != 1:
-            raise MeasureFailed(f"row {row} read at {a1_time * 1e6:.4f} us has {len(own)} resets between its samples")
-        read.own_reset = own[0]
+        # Count the charge since the row's previous reset
+        before = [pulse[1] for pulse in resets if pulse[2] == read.row and pulse[1] < read.shs[0]]
         if before:
             read.reset_before = before[-1]
-        if before and f"q{row}" in waves.columns:
-            read.charge = waves.at(f"q{row}", signal[1]) - waves.at(f"q{row}", before[-1])
+            if f"q{read.row}" in waves.columns:
+                read.charge = waves.at(f"q{read.row}", read.shs[1]) - waves.at(f"q{read.row}", before[-1])
         found.append(read)
     if not found:
         raise MeasureFailed("the run holds no complete read")
     return found
+
+
+def whole_frame(group, what):
+    """Check that reads run through rows 0 to 15 in order."""
+    if [read.row for read in group] != list(range(ROWS)):
+        start = f" from {group[0].a1_time * 1e6:.4f} us" if group else ""
+        raise MeasureFailed(f"the {what} reads{start} do not run through rows 0 to 15 in order")
+    return group
 
 
 def frames(reads, wanted):
@@ -131,8 +204,7 @@ def frames(reads, wanted):
     valid = [read for read in reads if read.valid]
     groups = [valid[index:index + ROWS] for index in range(0, len(valid), ROWS)]
     for group in groups:
-        if [read.row for read in group] != list(range(ROWS)):
-            raise MeasureFailed(f"the valid reads from {group[0].a1_time * 1e6:.4f} us do not run through rows 0 to 15 in order")
+        whole_frame(group, "valid")
     if len(groups) != wanted:
         raise MeasureFailed(f"expected {wanted} frames of valid reads, found {len(groups)}")
     return groups
