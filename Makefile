@@ -11,6 +11,7 @@ all: build/sequencer.vvp
 
 include mk/sequencer.mk
 include mk/corners.mk
+include mk/crossings.mk
 
 # Install what the benches and tests use
 setup:

@@ -1,11 +1,23 @@
 * Column transfer in fast mode
 .include lib/fixture.spice
+.include lib/row_drivers.spice
 
 * Set the ramp
 .param charge_step=0.22f
 
-* Deliver each row's charge in the read phase of row 15 of the first frame, after every row's first reset.
-.param delivery={first_row+15*fast_row_time+31*clock_period}
+* Scan every row, and never move the window (its change lies past the end of the run)
+.param window_first=0
+.param window_last=15
+.param window_change=1
+.param window_first_after=0
+.param window_last_after=15
+
+* Set the frames. The first frame only resets the pixels, so the ramp is read in the second.
+.param ramp_frame={first_row+16*fast_row_time}
+.param last_a2={ramp_frame+15*fast_row_time+37*clock_period}
+
+* Deliver each row's charge in the read phase of row 15 of the first frame, after every row's first reset
+.param delivery={ramp_frame-fast_row_time+30*clock_period}
 
 * Hold the mode pin high and never pause the clock
 Vfast fast_source 0 {vdd}
@@ -30,14 +42,14 @@ Ipd14 pd14 vss pwl(0 0 {delivery} 0 {delivery+10n} {14*charge_step/190n} {delive
 Ipd15 pd15 vss pwl(0 0 {delivery} 0 {delivery+10n} {15*charge_step/190n} {delivery+190n} {15*charge_step/190n} {delivery+200n} 0)
 .save @ipd0[current] @ipd1[current] @ipd2[current] @ipd3[current] @ipd4[current] @ipd5[current] @ipd6[current] @ipd7[current] @ipd8[current] @ipd9[current] @ipd10[current] @ipd11[current] @ipd12[current] @ipd13[current] @ipd14[current] @ipd15[current]
 
-* Pass the run length to the control script
-.csparam stop_time={first_row+32*fast_row_time+200n}
+* Stop half a clock after the last A2 strobe falls
+.csparam stop_time={last_a2+clock_period/2}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n $&stop_time 0 20n
+tran 5n $&stop_time 0 3n
 linearize
 wrdata waves.txt all
 .endc

@@ -1,12 +1,25 @@
 * Linear range in fast mode
 .include lib/fixture.spice
+.include lib/row_drivers.spice
 
-* Set 32 charges past saturation, even steps in frame 2 and odd steps in frame 3
+* Set 32 charges past saturation, even steps in the second frame and odd steps in the third
 .param charge_step=0.35f
+
+* Scan every row, and never move the window (its change lies past the end of the run)
+.param window_first=0
+.param window_last=15
+.param window_change=1
+.param window_first_after=0
+.param window_last_after=15
+
+* Set the frames. The first frame only resets the pixels.
 .param frame2={first_row+16*fast_row_time}
 .param frame3={frame2+16*fast_row_time}
-.param first_delivery={frame2-fast_row_time+31*clock_period}
-.param second_delivery={frame3-fast_row_time+31*clock_period}
+.param last_a2={frame3+15*fast_row_time+37*clock_period}
+
+* Deliver each frame's charges in the read phase of row 15 of the frame before it
+.param first_delivery={frame2-fast_row_time+30*clock_period}
+.param second_delivery={frame3-fast_row_time+30*clock_period}
 
 * Hold the mode pin high and never pause the clock
 Vfast fast_source 0 {vdd}
@@ -34,14 +47,14 @@ Ipd15 pd15 vss pwl(0 0 {first_delivery} 0 {first_delivery+10n} {30*charge_step/1
 * Keep the column line for its dark level
 .save v(xcolumn.col)
 
-* Pass the run length to the control script
-.csparam stop_time={frame3+16*fast_row_time+200n}
+* Stop half a clock after the last A2 strobe falls
+.csparam stop_time={last_a2+clock_period/2}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n $&stop_time 0 20n
+tran 5n $&stop_time 0 3n
 let col = v(xcolumn.col)
 linearize
 wrdata waves.txt all

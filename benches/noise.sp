@@ -1,5 +1,6 @@
 * Readout noise estimate in fast mode
 .include lib/column_supplies.spice
+.include lib/row_drivers.spice
 
 * Hold every row line and column control line at a DC level, in fast mode.
 * Row 0 is selected, every other row is idle, and no pixel is being reset.
@@ -51,7 +52,7 @@ Vsel12 sel12 0 0
 Vsel13 sel13 0 0
 Vsel14 sel14 0 0
 Vsel15 sel15 0 0
-Vfast fast_row 0 {vdd}
+Vsink_fast sink_fast 0 {vdd}
 Vshs shs 0 {vdd}
 Vshr shr 0 0
 Vcb cb 0 0

@@ -4,19 +4,21 @@
 .include column_bias.spice
 .include bus_load.spice
 .include readout_core.spice
+.include array_load.spice
 .include wires/pixel_wires.spice
 .include wires/column_sink_wires.spice
 .include wires/column_bias_wires.spice
 .include wires/bus_load_wires.spice
 .include wires/readout_core_wires.spice
+.include wires/array_load_wires.spice
 .include wires/column_wires.spice
 
 .subckt column vdd vdd_bias vdd_logic vss ibn
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
-+ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ shs shr cb colsel_n fast sink_fast bus_s bus_r
++ rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15
++ rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15
++ sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15
++ shs shr cb colsel_n sink_fast bus_s bus_r
 
 * pixel array
 Xpixel0 vdd pd0 rst_line0 rd_line0 sel_line0 col vss pixel
@@ -65,64 +67,29 @@ Xcore col shs_line shr_line cb_line colsel_n_line bus_s bus_r vdd vss readout_co
 Xcore_wires col shs_line shr_line cb_line colsel_n_line bus_s bus_r vdd vss readout_core_wires
 
 * bus loads, one for each line of the column's own bus pair
-Xload_s bus_s vbp fast_line vdd vss bus_load
-Xload_s_wires bus_s vbp fast_line vdd vss bus_load_wires
-Xload_r bus_r vbp fast_line vdd vss bus_load
-Xload_r_wires bus_r vbp fast_line vdd vss bus_load_wires
+Xload_s bus_s vbp colsel_n_line vdd vss bus_load
+Xload_s_wires bus_s vbp colsel_n_line vdd vss bus_load_wires
+Xload_r bus_r vbp colsel_n_line vdd vss bus_load
+Xload_r_wires bus_r vbp colsel_n_line vdd vss bus_load_wires
+
+* other 127 columns of the array, lumped on every shared line
+Xarray vdd vss vbn vcas vbp
++ rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15
++ rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15
++ sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15
++ shs_line shr_line cb_line colsel_n_line sink_fast_line
++ array_pd0 array_pd1 array_pd2 array_pd3 array_pd4 array_pd5 array_pd6 array_pd7 array_pd8 array_pd9 array_pd10 array_pd11 array_pd12 array_pd13 array_pd14 array_pd15
++ array_col array_hold_s array_hold_r array_bus_s array_bus_r array_load
+Xarray_wires vdd vss vbn vcas vbp
++ rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15
++ rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15
++ sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15
++ shs_line shr_line cb_line colsel_n_line sink_fast_line
++ array_pd0 array_pd1 array_pd2 array_pd3 array_pd4 array_pd5 array_pd6 array_pd7 array_pd8 array_pd9 array_pd10 array_pd11 array_pd12 array_pd13 array_pd14 array_pd15
++ array_col array_hold_s array_hold_r array_bus_s array_bus_r array_load_wires
 
 * lines across the array and the bus wiring
-Xcolumn_wires rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15 rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15 sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15 shs_line shr_line cb_line colsel_n_line fast_line bus_s bus_r vss column_wires
-
-* row drivers
-* Drive each row line with buf_4, since it carries one column's share and 127 more.
-Xdrive_rst0 rst0 vss vss vdd_logic vdd_logic rst_line0 sky130_fd_sc_hd__buf_4
-Xdrive_rd0 rd0 vss vss vdd_logic vdd_logic rd_line0 sky130_fd_sc_hd__buf_4
-Xdrive_sel0 sel0 vss vss vdd_logic vdd_logic sel_line0 sky130_fd_sc_hd__buf_4
-Xdrive_rst1 rst1 vss vss vdd_logic vdd_logic rst_line1 sky130_fd_sc_hd__buf_4
-Xdrive_rd1 rd1 vss vss vdd_logic vdd_logic rd_line1 sky130_fd_sc_hd__buf_4
-Xdrive_sel1 sel1 vss vss vdd_logic vdd_logic sel_line1 sky130_fd_sc_hd__buf_4
-Xdrive_rst2 rst2 vss vss vdd_logic vdd_logic rst_line2 sky130_fd_sc_hd__buf_4
-Xdrive_rd2 rd2 vss vss vdd_logic vdd_logic rd_line2 sky130_fd_sc_hd__buf_4
-Xdrive_sel2 sel2 vss vss vdd_logic vdd_logic sel_line2 sky130_fd_sc_hd__buf_4
-Xdrive_rst3 rst3 vss vss vdd_logic vdd_logic rst_line3 sky130_fd_sc_hd__buf_4
-Xdrive_rd3 rd3 vss vss vdd_logic vdd_logic rd_line3 sky130_fd_sc_hd__buf_4
-Xdrive_sel3 sel3 vss vss vdd_logic vdd_logic sel_line3 sky130_fd_sc_hd__buf_4
-Xdrive_rst4 rst4 vss vss vdd_logic vdd_logic rst_line4 sky130_fd_sc_hd__buf_4
-Xdrive_rd4 rd4 vss vss vdd_logic vdd_logic rd_line4 sky130_fd_sc_hd__buf_4
-Xdrive_sel4 sel4 vss vss vdd_logic vdd_logic sel_line4 sky130_fd_sc_hd__buf_4
-Xdrive_rst5 rst5 vss vss vdd_logic vdd_logic rst_line5 sky130_fd_sc_hd__buf_4
-Xdrive_rd5 rd5 vss vss vdd_logic vdd_logic rd_line5 sky130_fd_sc_hd__buf_4
-Xdrive_sel5 sel5 vss vss vdd_logic vdd_logic sel_line5 sky130_fd_sc_hd__buf_4
-Xdrive_rst6 rst6 vss vss vdd_logic vdd_logic rst_line6 sky130_fd_sc_hd__buf_4
-Xdrive_rd6 rd6 vss vss vdd_logic vdd_logic rd_line6 sky130_fd_sc_hd__buf_4
-Xdrive_sel6 sel6 vss vss vdd_logic vdd_logic sel_line6 sky130_fd_sc_hd__buf_4
-Xdrive_rst7 rst7 vss vss vdd_logic vdd_logic rst_line7 sky130_fd_sc_hd__buf_4
-Xdrive_rd7 rd7 vss vss vdd_logic vdd_logic rd_line7 sky130_fd_sc_hd__buf_4
-Xdrive_sel7 sel7 vss vss vdd_logic vdd_logic sel_line7 sky130_fd_sc_hd__buf_4
-Xdrive_rst8 rst8 vss vss vdd_logic vdd_logic rst_line8 sky130_fd_sc_hd__buf_4
-Xdrive_rd8 rd8 vss vss vdd_logic vdd_logic rd_line8 sky130_fd_sc_hd__buf_4
-Xdrive_sel8 sel8 vss vss vdd_logic vdd_logic sel_line8 sky130_fd_sc_hd__buf_4
-Xdrive_rst9 rst9 vss vss vdd_logic vdd_logic rst_line9 sky130_fd_sc_hd__buf_4
-Xdrive_rd9 rd9 vss vss vdd_logic vdd_logic rd_line9 sky130_fd_sc_hd__buf_4
-Xdrive_sel9 sel9 vss vss vdd_logic vdd_logic sel_line9 sky130_fd_sc_hd__buf_4
-Xdrive_rst10 rst10 vss vss vdd_logic vdd_logic rst_line10 sky130_fd_sc_hd__buf_4
-Xdrive_rd10 rd10 vss vss vdd_logic vdd_logic rd_line10 sky130_fd_sc_hd__buf_4
-Xdrive_sel10 sel10 vss vss vdd_logic vdd_logic sel_line10 sky130_fd_sc_hd__buf_4
-Xdrive_rst11 rst11 vss vss vdd_logic vdd_logic rst_line11 sky130_fd_sc_hd__buf_4
-Xdrive_rd11 rd11 vss vss vdd_logic vdd_logic rd_line11 sky130_fd_sc_hd__buf_4
-Xdrive_sel11 sel11 vss vss vdd_logic vdd_logic sel_line11 sky130_fd_sc_hd__buf_4
-Xdrive_rst12 rst12 vss vss vdd_logic vdd_logic rst_line12 sky130_fd_sc_hd__buf_4
-Xdrive_rd12 rd12 vss vss vdd_logic vdd_logic rd_line12 sky130_fd_sc_hd__buf_4
-Xdrive_sel12 sel12 vss vss vdd_logic vdd_logic sel_line12 sky130_fd_sc_hd__buf_4
-Xdrive_rst13 rst13 vss vss vdd_logic vdd_logic rst_line13 sky130_fd_sc_hd__buf_4
-Xdrive_rd13 rd13 vss vss vdd_logic vdd_logic rd_line13 sky130_fd_sc_hd__buf_4
-Xdrive_sel13 sel13 vss vss vdd_logic vdd_logic sel_line13 sky130_fd_sc_hd__buf_4
-Xdrive_rst14 rst14 vss vss vdd_logic vdd_logic rst_line14 sky130_fd_sc_hd__buf_4
-Xdrive_rd14 rd14 vss vss vdd_logic vdd_logic rd_line14 sky130_fd_sc_hd__buf_4
-Xdrive_sel14 sel14 vss vss vdd_logic vdd_logic sel_line14 sky130_fd_sc_hd__buf_4
-Xdrive_rst15 rst15 vss vss vdd_logic vdd_logic rst_line15 sky130_fd_sc_hd__buf_4
-Xdrive_rd15 rd15 vss vss vdd_logic vdd_logic rd_line15 sky130_fd_sc_hd__buf_4
-Xdrive_sel15 sel15 vss vss vdd_logic vdd_logic sel_line15 sky130_fd_sc_hd__buf_4
+Xcolumn_wires rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15 rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15 sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15 shs_line shr_line cb_line colsel_n_line sink_fast_line bus_s bus_r vss column_wires
 
 * column control drivers
 * Drive the lines shared by all 128 columns with buf_8.
@@ -130,7 +97,6 @@ Xdrive_shs shs vss vss vdd_logic vdd_logic shs_line sky130_fd_sc_hd__buf_8
 Xdrive_shr shr vss vss vdd_logic vdd_logic shr_line sky130_fd_sc_hd__buf_8
 Xdrive_cb cb vss vss vdd_logic vdd_logic cb_line sky130_fd_sc_hd__buf_8
 Xdrive_colsel_n colsel_n vss vss vdd_logic vdd_logic colsel_n_line sky130_fd_sc_hd__buf_8
-Xdrive_fast fast vss vss vdd_logic vdd_logic fast_line sky130_fd_sc_hd__buf_8
 Xdrive_sink_fast sink_fast vss vss vdd_logic vdd_logic sink_fast_line sky130_fd_sc_hd__buf_8
 
 .ends column

@@ -21,11 +21,17 @@ Xcrowbar hold_s hold_r cb vss crowbar
 Xcrowbar_wires hold_s hold_r cb vss crowbar_wires
 
 * signal follower
-Xfollower_s hold_s colsel_n bus_s vdd vss output_follower
-Xfollower_s_wires hold_s colsel_n bus_s vdd vss output_follower_wires
+Xfollower_s hold_s colsel_n bus_s source_s vdd vss output_follower
+Xfollower_s_wires hold_s colsel_n bus_s source_s vdd vss output_follower_wires
 
 * reset follower
-Xfollower_r hold_r colsel_n bus_r vdd vss output_follower
-Xfollower_r_wires hold_r colsel_n bus_r vdd vss output_follower_wires
+Xfollower_r hold_r colsel_n bus_r source_r vdd vss output_follower
+Xfollower_r_wires hold_r colsel_n bus_r source_r vdd vss output_follower_wires
+
+* Tie the follower sources together between reads, so both start each read from the same level.
+* Alone, each source idles where the last read left it, and the follower's gate, whose bulk is the source,
+* lifts its hold node by a different amount at the next read start: 2.6 mV of lag after a bright row at tt.
+* equalizer lvt W 0.42 L 0.5, open through the read
+XEQUALIZE source_s colsel_n source_r vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends readout_core

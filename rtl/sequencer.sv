@@ -186,9 +186,13 @@ module sequencer (
                 window_last  <= last_sync;
             end
 
-            // Run the sink's fast leg through every reset and one clock past
-            // it, so the reset releases at the same column current in both modes.
+            // Run the sink's fast leg from the second clock of the gap before
+            // the reset to one clock past it, so the reset releases at the same
+            // column current in both modes. The leg starts a clock after the
+            // shs edge, and the shared vbn line recovers from the 128 legs
+            // switching on before the flush.
             sink_fast <= fast_row_next || phase_next == PIXEL_RESET ||
+                (phase == GAP_BEFORE_RESET && phase_next == GAP_BEFORE_RESET) ||
                 (phase == PIXEL_RESET && phase_next == GAP_AFTER_RESET);
 
             sel       <= selecting ? row_one_hot : 16'h0000;

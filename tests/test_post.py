@@ -373,12 +373,13 @@ def test_settling_refuses_a_run_without_its_vectors(tmp_path, vector):
 # Offset
 
 def offset_rows():
-    return [Row(0, a1=0.2, a2=0.15), Row(0, a1=0.0081, a2=0.0071), Row(0, fast=False, a1=0.0123, a2=0.0075),
+    return [Row(0, a1=0.2, a2=0.15), Row(0, a1=0.0142, a2=0.0071), Row(0, a1=0.0081, a2=0.0071),
+            Row(0, fast=False, a1=0.0123, a2=0.0075),
             Row(0, fast=False, a1=0.0094, a2=0.0072)]
 
 
 def test_offset_takes_the_steady_reads_of_both_modes(tmp_path):
-    print("measuring the offset of row 0 read twice in each mode")
+    print("measuring the offset of row 0 read three times in fast mode and twice in low-power mode")
     values = measure(tmp_path, "offset", offset_rows())
     expected = {"residual_mv": 1.0, "raw_a1_mv": 8.1, "a2_mv": 7.1, "residual_lp_mv": 2.2, "raw_a1_lp_mv": 9.4,
                 "a2_lp_mv": 7.2, "residual_first_lp_mv": 4.8}
@@ -387,8 +388,8 @@ def test_offset_takes_the_steady_reads_of_both_modes(tmp_path):
 
 
 @pytest.mark.parametrize("index, field, value, message", [
-    (3, "bus", 1.7, "bus load"), (3, "hold_s", 0.1, "hold_s is"), (2, "hold_r", 1.6, "hold_r is"),
-    (3, "bus", 0.7, "bus_s lies"), (1, "hold_r", 0.1, "hold_r is")])
+    (4, "bus", 1.7, "bus load"), (4, "hold_s", 0.1, "hold_s is"), (3, "hold_r", 1.6, "hold_r is"),
+    (4, "bus", 0.7, "bus_s lies"), (2, "hold_r", 0.1, "hold_r is"), (1, "hold_s", 0.1, "hold_s is")])
 def test_offset_fails_on_a_dead_column(tmp_path, index, field, value, message):
     print(f"setting {field} to {value} V in read {index}")
     rows = offset_rows()
@@ -402,11 +403,11 @@ def test_offset_fails_without_both_steady_reads(tmp_path, capsys, change):
     print(f"changing the offset sequence: {change}")
     rows = offset_rows()
     if change == "no low-power read":
-        rows = rows[:3]
+        rows = rows[:4]
     elif change == "fast only":
-        rows = [Row(0)] * 4
+        rows = [Row(0)] * 5
     else:
-        rows[1].drop_a2 = True
+        rows[2].drop_a2 = True
     write(run(rows), tmp_path / "waves.txt")
     code, values = printed(tmp_path, "offset", capsys)
     assert code == 0 and values["residual_mv"] == "failed" and values["residual_lp_mv"] == "failed"

@@ -4,7 +4,7 @@
 
 * Set the bench defaults
 .param clock_period=50n
-.param first_row=650n
+.param first_row=575n
 .param fast_row_time={39*clock_period}
 .param low_power_row_time={214*clock_period}
 

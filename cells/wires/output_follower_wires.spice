@@ -1,8 +1,8 @@
 * Output follower wire loads
-.subckt output_follower_wires hold colsel_n bus vdd vss
+.subckt output_follower_wires hold colsel_n bus source vdd vss
 
 * Estimate 0.1 fF per um for met1 and met2 routing with its neighbours.
-* The follower source node is internal and its few femtofarads of wiring are lost in the 0.5 pF source capacitor.
+* The follower source node's few femtofarads of wiring are lost in the 0.5 pF source capacitor.
 
 * hold stub to the follower gate, 20 um
 C1 hold vss 2f

@@ -325,14 +325,16 @@ def offset(folder, vdd):
     reads = find_reads(waves, vdd)
     valid = [read for read in reads if read.valid]
 
-    # Check the sequence: steady fast, first low power, steady low power, all of row 0
-    if [read.fast for read in valid] != [True, False, False] or any(read.row != 0 for read in valid):
+    # Check the sequence: first fast, steady fast, first low power, steady low power, all of row 0.
+    # The first valid read still carries the history of the unreset pixel that the run starts from.
+    if [read.fast for read in valid] != [True, True, False, False] or any(read.row != 0 for read in valid):
         found = ", ".join(f"{read.mode} row {read.row}" for read in valid) or "none"
-        raise MeasureFailed(f"the valid reads are {found}, not fast, low power and low power of row 0")
-    steady_fast, first_low_power, steady_low_power = valid
+        raise MeasureFailed(f"the valid reads are {found}, not fast, fast, low power and low power of row 0")
+    first_fast, steady_fast, first_low_power, steady_low_power = valid
     changed = _after_change(reads)
-    if id(steady_fast) in changed or id(first_low_power) not in changed or id(steady_low_power) in changed:
+    if any(id(read) in changed for read in (first_fast, steady_fast, steady_low_power)) or id(first_low_power) not in changed:
         raise MeasureFailed("the mode changes elsewhere than before the first low-power read")
+    print(f"first fast read after the start, not counted: A1 - A2 {first_fast.output * 1e3:.4f} mV")
 
     # Check that the column works in every read
     for read in valid:
