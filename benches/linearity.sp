@@ -2,7 +2,7 @@
 .include lib/fixture.spice
 .include lib/row_drivers.spice
 
-* Set 32 charges past saturation, even steps in the second frame and odd steps in the third
+* Set 32 charges past saturation, even steps in the third frame and odd steps in the fourth
 .param charge_step=0.35f
 
 * Scan every row, and never move the window (its change lies past the end of the run)
@@ -12,8 +12,9 @@
 .param window_first_after=0
 .param window_last_after=15
 
-* Set the frames. The first frame only resets the pixels.
-.param frame2={first_row+16*fast_row_time}
+* Set the frames. The first frame only resets the pixels, and the second reads them dark, because the
+* first reset still carries about 4 mV of the history of a row that starts the run saturated in every column.
+.param frame2={first_row+32*fast_row_time}
 .param frame3={frame2+16*fast_row_time}
 .param last_a2={frame3+15*fast_row_time+37*clock_period}
 

@@ -16,7 +16,7 @@ With an lvt switch in the fast leg, the bus load still carried 2.28 uA in low-po
 Bus load bias droops when every column reads at once
 ----------------------------------------------------
 
-Each bus load switches from zero current into saturation when its column switch closes. The gate charge of its units pulls the shared ``vbp`` line down by about 80 mV. A single column's bias recovers within the read, but a bias shared by 128 columns does not, so a block-level run with ``vbp`` taken as one column's share of the reference gave about 20.6 uA a line in fast mode against the 10 uA intended. The bench column carries one column on its own bias, so it does not show this. It is still open and stands on the pending list. A fix must keep the load units' gates quiet, for example by letting the loads conduct into a dump path between reads, or by a local sample of ``vbp`` in each column.
+Each bus load switched from zero current into saturation when its column switch closed, and the gate charge of its units pulled the shared ``vbp`` line down by about 80 mV. The first build's benches carried one column on its own bias, so they did not show it. The column benches now carry the other 127 columns on every shared line (``cells/array_load.spice``), ``vbp`` has a 5 uA diode that copies one load and 29 pF of MIM decoupling to vdd, and balance units on ``colsel_n`` return most of the gate charge. The current bench prints what is left at each strobe (``vbp_step_mv``, ``vbp_settled_mv``). It does not yet settle inside the read, which is on the list of open items.
 
 Hold nodes are lifted when the read starts
 ------------------------------------------
@@ -26,7 +26,7 @@ When ``colsel_n`` falls, each follower source jumps from near its gate to the ho
 Flushed reset still kept some history
 -------------------------------------
 
-With a short reset device the 50 ns flush pulled the floating diffusion down, but the column line recharged during the soft part of the reset and coupled into the floating diffusion through the follower's gate-source capacitance. A bright pixel then reset 1.4 mV away from a dark one at tt in fast mode. A longer, weaker reset device (W 0.42, L 1) stays in strong inversion while the column recharges and brings the difference to 0.5 mV. In low-power mode the sink recharges the column more slowly and the difference is 5.6 mV at tt with the one-clock flush. A block run showed that 16 flush clocks in low-power mode and 2 in fast mode bring every corner under 0.2 mV, but that lengthens ``rst`` in low-power mode, so it is not in the sequencer yet.
+With a short reset device the 50 ns flush pulled the floating diffusion down, but the column line recharged during the soft part of the reset and coupled into the floating diffusion through the follower's gate-source capacitance. A bright pixel then reset 1.4 mV away from a dark one at tt in fast mode. A longer, weaker reset device (W 0.42, L 1) stays in strong inversion while the column recharges and brings the difference to 0.5 mV. With the array load on the row lines the fast-mode lag of the column bench was 1.37 mV at tt with a one-clock flush. The flush now holds ``rd`` low for two clocks, so the column line reaches the bottom before the soft reset starts in both modes.
 
 Mirror ratios were off by up to 22 %
 ------------------------------------
@@ -51,9 +51,49 @@ A sequencer wrapper with one 55-bit output vector made ngspice hang at the first
 Dark current looked like a settling error at ff_hot
 ---------------------------------------------------
 
-The settling bench compares each sample with the same row read again with its sample phases held ten times longer. At ff_hot the kit photodiode leaks about 2 pA, so every floating diffusion drifts by about 0.2 mV/us, and the held-open rows came out 10.3 mV (low power) and 1.4 mV (fast) away from the normal rows, although the column had settled. The measurement now fits the drift over the second half of each held-open phase and refers every sample back to its pixel's reset with it. The errors at ff_hot are then 0.41 mV and 0.52 mV, and the drift is printed beside them (``dark_drift_lp_mv_per_us``).
+The settling bench compares each sample with the same row read again with its sample phases held ten times longer. At ff_hot the kit photodiode leaks about 2 pA, so every floating diffusion drifts by about 0.2 mV/us, and the held-open rows came out 10.3 mV (low power) and 1.4 mV (fast) away from the normal rows, although the column had settled. The first fix fitted the drift over the held-open phase and extrapolated it back, which could hide a real settling tail. Each held sample is now referred to its own floating-diffusion voltage at its sampling instant, through the floating-diffusion-to-hold gain measured in the same run, and the held-open value must itself move less than 0.2 mV over the second half of its phase.
 
-The first frame after a mode change is offset
----------------------------------------------
+The first frame after a mode change was offset
+----------------------------------------------
 
-A frame read in one mode carries signal samples whose pixels were reset in the row cycle before, and the reset level depends slightly on the sink current that flows while the reset releases. In the column bench the first low-power frame after fast mode reads about 19 mV low at zero charge, and the first fast frame after low-power mode about 21 mV high. The offset is the same in every row, so the transfer error stays at 0.66 %, but a system that switches modes should drop the first frame after a change. Running the sink's fast leg through every reset, in both modes, would remove it. This is on the list of open items.
+A frame read in one mode carries signal samples whose pixels were reset in the row cycle before, and the reset level depended on the sink current while the reset released. The first low-power frame after fast mode read about 19 mV low at zero charge. The sequencer's ``sink_fast`` output now runs the sink's fast leg through every reset in both modes. Switched on with ``rst`` alone it still left 4 mV, because the fast legs of all 128 columns switch at once and kick the shared ``vbn`` line during the flush. ``sink_fast`` therefore rises on the second clock of the gap before the reset, which gives ``vbn`` seven clocks to recover in low-power mode, and falls one clock after the reset. In the offset bench at tt the first low-power read after fast mode then lies within 0.2 mV of a steady one. It costs about 0.3 uA in low-power mode.
+
+Cutting the bus loads at their source kicked vbp
+------------------------------------------------
+
+A load cut at its source forms its channel again when the cut switch closes and draws gate charge from ``vbp``, which 256 loads share. In a block run ``vbp`` rose 86 mV and was still 56 mV off at A2. Balance units with drain and source on ``colsel_n`` lose the same channel charge as the load units gain, and the MIM decoupling and a stronger diode hold the rest to a few millivolts.
+
+The bus did not settle at 3 uA a line
+-------------------------------------
+
+Between reads each follower's source capacitor discharges through the follower. At the read start it shares charge with the floating bus, which must then slew up by about 0.3 V. With 3 uA loads the bus was 7 to 11 mV short of its final value at A1 in block runs at tt. The loads draw 5 uA a line in both modes, and the read runs at the full clock in both, so the read itself is the same in both modes.
+
+A bright row left lag through the follower sources
+--------------------------------------------------
+
+Each follower's source idled where the previous read left it, and its bulk is that source. At the next read start the follower's gate lifted its hold node by an amount that depended on the previous row, which left 2.6 mV of lag after a bright row at tt. An lvt equalizer ties both follower sources together between reads.
+
+The co-simulation reported time reversals
+-----------------------------------------
+
+With the array load, ngspice rejected time steps across clock edges after the Icarus sequencer had already advanced, and printed "time reversal" errors, which void a run. A 20 ns largest step gave 33 such errors in a three-row run, 5 ns gave 4, and 4 ns and 3 ns gave none, so every transient bench steps at most 3 ns. A digital clock source in place of the analog one ran three times faster but reversed time even at 5 ns steps.
+
+The resampled supply current missed spikes
+------------------------------------------
+
+The supply draws spikes of a few ns at the ``colsel_n`` edges, which the 5 ns grid of ``linearize`` does not resolve, and the bias current read 2.4 uA instead of 15 uA. The current bench integrates each supply's charge before it resamples the run, and the figure is taken from the charges.
+
+The full-scale fast signal sample did not settle
+------------------------------------------------
+
+Stepping the settling bench to about 410 mV at the output moves the hold node down by about 0.48 V, which the sink slews onto about 2.1 pF. With the 2.4 uA fast sink the first fast row after a low-power row, which starts from the higher low-power dark level, lay 2.5 mV from its settled value at tt. The fast leg now has ten mirror units (4.0 uA), with a wider cascode at the same current density as the vbn diode's.
+
+Idle row drivers dominated the run time
+---------------------------------------
+
+The 48 row-line buffers are 450 of the column's 700 transistors. In the offset bench, which reads row 0 alone, the 45 idle ones changed no figure by more than 0.002 mV but took 60 % of the run. That bench and the current bench park rows 1 to 15 on kit tie cells, and every other bench drives all 16 rows.
+
+A saturated row leaves history in its next reset
+------------------------------------------------
+
+Every bench starts from an operating point in which every floating diffusion of the array sits near ground, as in a row that is saturated in every column. The first reset after it lies about 4 mV away from a steady reset at tt, also with a flush of one or three clocks and also with 5 us of settled bias before the first row. Starting the 127 lumped floating diffusions of row 0 at 1.1 V instead brought it to 0.8 mV, so the history passes from the other columns' pixels through the shared row lines. The offset and linearity benches discard the first valid read or frame. The column bench's lag figure lights only the bench column, so the history of a row lit in every column is not held to a row yet, and it is on the list of open items.

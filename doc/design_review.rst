@@ -1,7 +1,10 @@
 Design review findings
 ======================
 
-The plan of the Dulco column was reviewed before any design work, and a second reading of the plan added two cases. The table gives each failing case, how serious it is, what was changed, and the bench or test that now covers it. A row that points at a part not yet built is also on the pending list in ``signoff/pending``.
+The plan of the Dulco column was reviewed before any design work, and a second reading of the plan added four cases. The first build was then reviewed as a whole, which gave R12 to R24 and answered the two cases of the second reading that were still open (C3 in R12, C4 in R15). Each table gives the failing case, how serious it is, what was changed, and the bench or test that now covers it. A row that points at a part not yet built or a figure not yet met is also on the pending list in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +80,81 @@ The plan of the Dulco column was reviewed before any design work, and a second r
      - serious
      - Each column has its own bus pair and two bus loads of about 10 uA (fast) and 2 uA (low power), which conduct only while the column switch is on. They are counted in full in the current figure. The bias reference is still shared by 128 columns.
      - current bench (``lp_ua``, ``fast_ua``) and settling bench (``row_cycle_*``).
+
+Review of the first build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12 (C3)
+     - The column benches carried one column on its own bias. One diode set the gates of 5120 bus-load units, and ``vbn`` and ``vcas`` were 12 to 14 times lighter than in the array. With the other columns' loads lumped on ``vbp``, the line stepped 61 mV down at every read start and stayed there.
+     - serious
+     - ``cells/array_load.spice`` lumps the other 127 columns as kit devices with m=127 on every shared line: pixels on the row lines, sinks on ``vbn`` and ``vcas``, sample switches, crowbars, followers and bus loads on the control lines and ``vbp``. The bus loads draw 5 uA a line from units of W 0.5 L 4. ``vbp`` has a 5 uA diode that copies one load and 29 pF of MIM decoupling to vdd.
+     - every column bench instantiates the array load. The current bench prints ``vbp_step_mv`` and ``vbp_settled_mv`` (rows bus_bias_step and bus_bias_settled).
+   * - R13
+     - The lvt column switch leaks 0.72 uA at ff_hot, so the bus loads never stopped between reads.
+     - serious
+     - Each load is cut at its source by a standard-threshold switch on ``colsel_n``, and balance units on ``colsel_n`` return the gate charge that the load units take from ``vbp`` when it closes.
+     - current bench at every corner, ``idle_load_ua`` (row bus_loads_idle).
+   * - R14
+     - The row lines carried plain capacitors. 127 more pixels add gate and junction, and ``rd`` droop left 14 mV of reset history at ff_hot in a block run.
+     - serious
+     - The row lines carry the 127 other pixels' devices and 2.56 mm of met1. The flush holds ``rd`` low for two clocks, so the column line reaches ground before the soft reset starts.
+     - column bench, ``lag_mv`` in both modes (row reset_history); ``make corners`` at the outer corners.
+   * - R15 (C4)
+     - ``a1_strobe`` fell on the clock edge that raised ``cb``, and ``a2_strobe`` on the edge that raised ``colsel_n``, so a next stage sampling on the falling edge took a partly collapsed bus.
+     - serious
+     - The read is ten clocks, with a quiet clock after each strobe. The falling edge is the sampling instant, and every measurement reads A1 and A2 at that edge with no lead.
+     - measurement tests (a bus still moving at the edge); every column bench.
+   * - R16
+     - The headroom at the skewed corners and at low supply was never run.
+     - minor
+     - ``make crossings`` runs the linearity, settling and offset benches at ss, ff, sf and fs at 1.71 V and 0 C and 70 C, and at ss and ff with the opposite passives.
+     - ``doc/crossings.rst``, which records each run.
+   * - R17
+     - Low-power mode was barely verified. The one-clock flush left 5.6 mV of history, and the first frame after a mode change read about 20 mV off.
+     - serious
+     - The sink's fast leg runs from the second clock of the gap before each reset to one clock after it in both modes (``sink_fast``), so the reset always releases at the fast column current. The column read runs at the full clock in both modes. The offset bench reads the zero-signal row in both modes.
+     - offset bench (row residual_offset_low_power); column bench, ``mode_change_mv`` and ``lag_mv`` (rows mode_change_first_row and reset_history).
+   * - R18
+     - The settling verdict rested on a drift fitted over the held-open phase and extrapolated, and the bench stepped 200 mV while a range of 533 mV was claimed.
+     - serious
+     - Each held sample is referred to its own floating-diffusion voltage at its sampling instant. The held-open value must itself move less than 0.2 mV over the second half of its phase. The full-scale row steps the output by about 410 mV, and the first row after each mode change is judged too. The fast sink leg was raised to 4 uA so the full-scale signal sample slews within half of ``shs``.
+     - settling bench and its tests.
+   * - R19
+     - The noise estimate had 3 % margin, with 46 % of the follower stage's noise power in the bus loads.
+     - serious
+     - Longer, lower-gm load units at 5 uA.
+     - noise bench, ``load_share_pct`` printed beside the figure.
+   * - R20
+     - With one row's ``a2_strobe`` deleted, A2 was taken from the next row.
+     - serious
+     - A read counts only with its own ``rst`` between its samples, then A1 and A2, all before the next ``sel``. A row that breaks the order fails the run.
+     - measurement tests (missing strobe, strobe inside a sample phase, missing own reset).
+   * - R21
+     - 11 of 17 mutations of the measurement code passed every test.
+     - serious
+     - Tests with unequal values in both orders, thresholds on both sides of 1 mV, a soft knee, current that varies within a row and a positive move count.
+     - measurement tests. Each mutation kind was applied to a scratch copy and fails at least one test.
+   * - R22
+     - The noise figure accepted missing stages and zero totals.
+     - serious
+     - Both followers and both bus loads must be present with a positive total, and so must the sampling and crowbar stages.
+     - ``tests/test_supply.py``.
+   * - R23
+     - A current run cut after two rows printed a figure from one row.
+     - minor
+     - The current needs its expected number of whole rows in each mode and is averaged over whole rows from the integrated supply charge.
+     - ``tests/test_supply.py``.
+   * - R24
+     - The sign-off took 319 CPU minutes, which a 2-core machine cannot finish in CI's 120 minutes.
+     - serious
+     - The offset bench reads row 0 alone with a row window, its other rows parked on kit tie cells. The whole column at the outer corners moved to ``make corners``.
+     - ``.ci/run`` prints its elapsed and CPU time, and the README states the budget and the last figure.

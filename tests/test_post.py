@@ -227,7 +227,9 @@ def test_column_fast_figure(tmp_path):
 def clipping_rows(col=0.61):
     charges = np.linspace(0, 6, 32) * FEMTO
     outputs = np.minimum(charges / FEMTO * 0.06, 0.27)
-    return frame() + [Row(k, charge=charges[2 * k], a1=outputs[2 * k], col=col) for k in range(16)] \
+    # Read every pixel dark once, 4 mV off, so a clearing frame that slipped into the fit would bend it
+    clearing = [Row(k, a1=0.004, col=col) for k in range(16)]
+    return frame() + clearing + [Row(k, charge=charges[2 * k], a1=outputs[2 * k], col=col) for k in range(16)] \
         + [Row(k, charge=charges[2 * k + 1], a1=outputs[2 * k + 1], col=col) for k in range(16)]
 
 
@@ -237,6 +239,15 @@ def test_linearity_figures(tmp_path):
     assert values["range_mv"] == pytest.approx(0.06 * 6 / 31 * 23 * 1e3, rel=1e-6)
     assert values["error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert values["dark_column_v"] == pytest.approx(0.61)
+
+
+def test_linearity_refuses_a_lit_clearing_frame(tmp_path, capsys):
+    print("delivering charge in the frame that must read every pixel dark")
+    rows = clipping_rows()
+    rows[16 + 3].charge = 0.5 * FEMTO
+    write(run(rows), tmp_path / "waves.txt")
+    code, values = printed(tmp_path, "linearity", capsys)
+    assert code == 0 and values["range_mv"] == "failed"
 
 
 @pytest.mark.parametrize("dark", ["zero", "absent"])

@@ -137,7 +137,11 @@ def column_fast(folder, vdd):
 
 def linearity(folder, vdd):
     waves = Waves.read(folder / "waves.txt")
-    reads = [read for group in frames(find_reads(waves, vdd), 2) for read in group]
+    # Drop the dark frame that clears the history of the run's start
+    clearing, *ramp = frames(find_reads(waves, vdd), 3)
+    if any(abs(read.charge or 0.0) > 1e-18 for read in clearing):
+        raise MeasureFailed("the first frame of the linearity run holds photo-charge; it must read every pixel dark")
+    reads = [read for group in ramp for read in group]
     _mode(reads, True, "linearity")
     _lit(reads, "linearity")
     if reads[0].col is None:

@@ -11,34 +11,14 @@ Each row is read in one row cycle. The pixel follower drives the column line, wh
                                ├ sample_hold S ─ hold_s ─┬─ output_follower S ── bus_s ── bus_load
                                │                crowbar  │
                                └ sample_hold R ─ hold_r ─┴─ output_follower R ── bus_r ── bus_load
- sequencer (SystemVerilog, co-simulated) ── kit buffers ── rst[15:0] rd[15:0] sel[15:0] shs shr cb colsel_n fast_row
+ sequencer (SystemVerilog, co-simulated) ── kit buffers ── rst[15:0] rd[15:0] sel[15:0] shs shr cb colsel_n sink_fast
 ```
+
+Every line that the array shares carries the other 127 columns in the benches: the row lines carry their pixels, `vbn`, `vcas` and `vbp` carry their sinks and bus loads, and the column control lines carry their switches. The bus loads conduct only during their column's read, cut at their source by the column select.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run once on a clean clone of commit a6b52ab. Every block was simulated from its schematic netlist with estimated wire loads; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner beside it where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
-
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Transfer error, whole column, both modes (function_typical) | at most 2 % | 0.66 % | tt only | met |
-| Transfer error, fast mode (function_corners) | at most 2 % | 0.45 % | 0.73 % at ff_hot | met |
-| Residual offset of A1 - A2 at zero signal | at most 1.5 mV sigma | 0.27 mV | 0.37 mV at ff_hot | met |
-| Raw A1 offset, printed beside it | no limit | 2.86 mV | 2.90 mV at ff_hot | printed |
-| Linear differential output range | at least 200 mV | 533 mV | 411 mV at ss_cold | met |
-| Linearity error over the first 200 mV | at most 2 % | 0.64 % | 0.65 % at ff_hot | met |
-| Linear range, stretch | at least 300 mV | 533 mV | 411 mV at ss_cold | met |
-| Row cycle, low-power mode, samples within 1 mV | at most 16 us | 13.8 us | 13.8 us | met |
-| Row cycle, fast mode, samples within 1 mV | at most 2 us | 1.90 us | 1.90 us | met |
-| Supply current per column, low-power mode | at most 2 uA | 1.39 uA | tt only | met |
-| Supply current per column, fast mode | at most 10 uA | 8.45 uA | tt only | met |
-| Supply current, low-power mode, stretch | at most 1 uA | 1.39 uA | tt only | missed |
-| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 194 uV | tt only | met |
-| Model conversion gain | within 2 % | | | not built |
-| Sequencer bench failures | 0 | | | not built |
-| Sequencer setup and hold slack | at least 0 ns | | | not built |
-| Sequencer route violations | 0 | | | not built |
-
-The same run also printed the rows that the specification holds to typical at the other corners. The whole column in both modes has a transfer error of 0.96 % at ff_hot. At ff_hot the supply current is 2.41 uA in low-power mode and 10.3 uA in fast mode, and the noise estimate is 217 uV. These figures gate nothing. Every open item, with its reason, is listed in `signoff/pending`.
+RESULTS_TABLE
 
 ## Blocks
 
@@ -47,16 +27,43 @@ Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for e
 | Block | Ports | Contents |
 |---|---|---|
 | pixel | vdd pd rst rd sel col vss | nfet_01v8_lvt reset, follower (W/L 10) and select. The reset drain is the row's `rd` line. |
-| column_sink | col vbn vcas fast vss | Cascoded NMOS sink, 0.4 uA, with a 2 uA leg switched in by `fast`. |
-| column_bias | ibn vbn vcas vbp vdd vss | Mirror reference and cascode bias from a 1 uA bench current, shared by 128 columns. |
+| column_sink | col vbn vcas fast vss | Cascoded NMOS sink, 0.4 uA, with a 4.0 uA leg switched in by `fast`. |
+| column_bias | ibn vbn vcas vbp vdd vss | Mirror reference, cascode bias and bus-load bias from a 1 uA bench current, shared by 128 columns. `vbp` is decoupled to vdd by 29 pF of MIM. |
 | sample_hold | col sh hold vss | nfet_01v8_lvt switch and four 0.5 pF cap_mim_m3_1 units. |
 | crowbar | hold_s hold_r cb vss | nfet_01v8_lvt switch between the hold nodes. |
-| output_follower | hold colsel_n bus vdd vss | pfet_01v8_lvt follower with its bulk on its source, 0.5 pF MIM on the source, pfet_01v8_lvt column switch. |
-| bus_load | bus vbp fast vdd vss | PMOS load on one bus line, 2 uA, and 10 uA in fast mode. It conducts only while the column switch is on. |
-| readout_core | col shs shr cb colsel_n bus_s bus_r vdd vss | Both hold branches, the crowbar and both followers. |
-| column | bench top level | 16 pixels, sink, bias, core, two bus loads and sky130_fd_sc_hd buffers on every control line. |
+| output_follower | hold colsel_n bus source vdd vss | pfet_01v8_lvt follower with its bulk on its source, 0.5 pF MIM on the source, pfet_01v8_lvt column switch. |
+| bus_load | bus vbp colsel_n vdd vss | PMOS load of 5 uA on one bus line, cut at its source by a standard-threshold switch on `colsel_n`, with balance units that return its gate charge to `vbp`. |
+| readout_core | col shs shr cb colsel_n bus_s bus_r vdd vss | Both hold branches, the crowbar, both followers and an equalizer that ties the follower sources together between reads. |
+| row_driver | rst rd sel rst_line rd_line sel_line vdd_logic vss | sky130_fd_sc_hd__buf_4 on each row line of one row. |
+| array_load | shared lines and lumped nodes | The other 127 columns as kit devices with m=127, for the benches. |
+| column | bench top level | 16 pixels, sink, bias, core, two bus loads, the array load and sky130_fd_sc_hd__buf_8 on every column control line. |
 
-The sequencer in `rtl/sequencer.sv` runs from a 20 MHz clock. A row takes 38 clocks (1.90 us) in fast mode and 276 clocks (13.8 us) in low-power mode. The benches run it in ngspice through d_cosim and Icarus Verilog.
+## Sequencer
+
+The sequencer in `rtl/sequencer.sv` runs from a 20 MHz clock. It scans the rows of a window from `first_row` to `last_row` in a rolling shutter, so you can read a region of interest fast. A row takes 39 clocks (1.95 us) in fast mode and 214 clocks (10.7 us) in low-power mode. The benches run it in ngspice through d_cosim and Icarus Verilog.
+
+| Phase | Fast clocks | Low-power clocks |
+|---|---|---|
+| `sel` with `shs` | 11 | 88 |
+| gap | 1 | 8 |
+| `rst`, with `rd` low for its first two clocks | 4 | 4 |
+| gap | 1 | 8 |
+| `sel` with `shr` | 11 | 88 |
+| gap | 1 | 8 |
+| column read | 10 | 10 |
+
+The column read runs at the full clock in both modes. `colsel_n` falls at its first clock, `a1_strobe` is high on the fourth, `cb` on the sixth and `a2_strobe` on the eighth, and `colsel_n` rises on the tenth. The falling edge of each strobe is the sampling instant for your next stage, and no switch moves during the clock after it.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | in | 20 MHz clock and active-low asynchronous reset |
+| fast | in | Mode pin. It passes a two-flop synchroniser and takes effect at the last clock of a row. |
+| first_row, last_row | in | Row window, 4 bits each, synchronised and taken at the last clock of a row. The window may wrap past row 15. |
+| rst, rd, sel | out | Row lines, 16 bits each |
+| shs, shr, cb, colsel_n | out | Column switches |
+| sink_fast | out | The sink's fast leg. It is high in fast mode, and in both modes from the second clock of the gap before each reset until one clock after it, so the reset level does not depend on the mode. |
+| fast_row | out | The mode of the current row |
+| a1_strobe, a2_strobe | out | Sampling strobes for the next stage |
 
 ## Using it
 
@@ -70,14 +77,21 @@ The second runs the tests of the measurement code and the sign-off of every conf
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
+Two longer runs are make targets outside CI. `make -j2 corners` runs the whole column in both modes at ss_cold and ff_hot, and `make -j8 crossings` runs the linearity, settling and offset benches at the crossings of process, supply and temperature. Their last results are recorded in `doc/corners.rst` and `doc/crossings.rst`.
+
+## CPU budget
+
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. CI_TIME
+
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `cells/` | Block subcircuits and the column top level |
+| `cells/` | Block subcircuits, the row driver, the array load and the column top level |
 | `rtl/` | Sequencer and its co-simulation wrapper |
 | `benches/` | ngspice benches, one for each bench named in the specification's rows |
 | `python/dulco/` | Measurement code that the benches run after each simulation |
 | `tests/` | Tests of the measurement code, with their cases in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
-| `doc/` | Design review table and design notes |
+| `crossings/`, `mk/` | Configuration of the crossing runs, and the make targets |
+| `doc/` | Design review table, design notes and the recorded corner and crossing runs |
