@@ -116,7 +116,7 @@ Review of the first build
    * - R16
      - The headroom at the skewed corners and at low supply was never run.
      - minor
-     - ``make crossings`` runs the linearity, settling and offset benches at ss, ff, sf and fs at 1.71 V and 0 C and 70 C, and at ss and ff with the opposite passives.
+     - ``make crossings`` runs the linearity and offset benches at ss, ff, sf and fs at 1.71 V and 0 C and 70 C, and at ss and ff with the opposite passives.
      - ``doc/crossings.rst``, which records each run.
    * - R17
      - Low-power mode was barely verified. The one-clock flush left 5.6 mV of history, and the first frame after a mode change read about 20 mV off.

@@ -1,7 +1,7 @@
-# Column runs at the outer corners
+# Whole column and noise at the outer corners
 
 CORNER_NAMES := ss_cold ff_hot
-CORNER_BENCHES := column
+CORNER_BENCHES := column noise
 CORNER_RUNS := $(foreach bench,$(CORNER_BENCHES),$(foreach corner,$(CORNER_NAMES),build/corners/$(bench).$(corner).txt))
 
 .PHONY: corners

@@ -18,7 +18,7 @@ Every line that the array shares carries the other 127 columns in the benches: t
 
 ## Results
 
-RESULTS_TABLE
+The figures of the last sign-off run follow here once it has run on this commit.
 
 ## Blocks
 
@@ -35,7 +35,7 @@ Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for e
 | bus_load | bus vbp colsel_n vdd vss | PMOS load of 5 uA on one bus line, cut at its source by a standard-threshold switch on `colsel_n`, with balance units that return its gate charge to `vbp`. |
 | readout_core | col shs shr cb colsel_n bus_s bus_r vdd vss | Both hold branches, the crowbar, both followers and an equalizer that ties the follower sources together between reads. |
 | row_driver | rst rd sel rst_line rd_line sel_line vdd_logic vss | sky130_fd_sc_hd__buf_4 on each row line of one row. |
-| array_load | shared lines and lumped nodes | The other 127 columns as kit devices with m=127, for the benches. |
+| array_load | shared lines and lumped nodes | The other 127 columns as kit devices with m=127, for the benches. `cells/array_load.py` writes it from the block cells, so run it again after you change a block. |
 | column | bench top level | 16 pixels, sink, bias, core, two bus loads, the array load and sky130_fd_sc_hd__buf_8 on every column control line. |
 
 ## Sequencer
@@ -77,11 +77,11 @@ The second runs the tests of the measurement code and the sign-off of every conf
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in `signoff/pending`.
 
-Two longer runs are make targets outside CI. `make -j2 corners` runs the whole column in both modes at ss_cold and ff_hot, and `make -j8 crossings` runs the linearity, settling and offset benches at the crossings of process, supply and temperature. Their last results are recorded in `doc/corners.rst` and `doc/crossings.rst`.
+Two longer runs are make targets outside CI. `make -j2 corners` runs the whole column in both modes and the noise estimate at ss_cold and ff_hot, and `make -j4 crossings` runs the linearity and offset benches at the crossings of process, supply and temperature. The settling bench is left out there, at 20 CPU minutes a run, and you can run it at one crossing with `make build/crossings/settling.ss_1v71_0c.txt`. Their last results are recorded in `doc/corners.rst` and `doc/crossings.rst`.
 
 ## CPU budget
 
-A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. CI_TIME
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends.
 
 ## Files
 
