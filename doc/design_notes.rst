@@ -97,3 +97,8 @@ A saturated row leaves history in its next reset
 ------------------------------------------------
 
 Every bench starts from an operating point in which every floating diffusion of the array sits near ground, as in a row that is saturated in every column. The first reset after it lies about 4 mV away from a steady reset at tt, also with a flush of one or three clocks and also with 5 us of settled bias before the first row. Starting the 127 lumped floating diffusions of row 0 at 1.1 V instead brought it to 0.8 mV, so the history passes from the other columns' pixels through the shared row lines. The offset and linearity benches discard the first valid read or frame. The column bench's lag figure lights only the bench column, so the history of a row lit in every column is not held to a row yet, and it is on the list of open items.
+
+Some offset samples stalled with trapezoidal integration
+--------------------------------------------------------
+
+In the first CI run of the array-true column, four of about 70 offset samples (tt seeds 1, 23 and 25, ss_cold seed 23) were still running after 8 to 25 minutes, where the others took under two minutes. Seed 23 at tt stalled in every repeat between 520 ns and 560 ns, when ``sink_fast`` first switches the fast legs of the bench sink and of the 127 lumped sinks on while no row is selected. The stall needed the sign-off's ngspice settings (HSPICE-compatible parsing), and the same deck ran through without them. With Gear's integration method seed 23 reached 600 ns in 2 s, and seeds 1, 23 and 25 each finished in about 50 s. Seed 2, which finished with both methods, moved by less than 0.03 mV in either mode. The sign-off and crossing configurations integrate with Gear's method.

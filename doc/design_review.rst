@@ -142,7 +142,7 @@ Review of the first build
      - 11 of 17 mutations of the measurement code passed every test.
      - serious
      - Tests with unequal values in both orders, thresholds on both sides of 1 mV, a soft knee, current that varies within a row and a positive move count.
-     - measurement tests. Each mutation kind was applied to a scratch copy and fails at least one test.
+     - measurement tests. Each mutation kind, and a current window cut half a row short, was applied to a scratch copy and fails at least one test.
    * - R22
      - The noise figure accepted missing stages and zero totals.
      - serious
