@@ -26,6 +26,11 @@ Vhold hold_source 0 0
 * Stop half a clock after the last A2 strobe falls
 .csparam stop_time={last_a2+clock_period/2}
 
+* Relax the relative tolerance to 2e-3 for this bench. At 1e-3, five of the 90 fixed-seed mismatch samples
+* stopped with a time step too small near the first switching of the 127 lumped sinks. The four of them
+* that were tried ran through at 2e-3, which moved the residual of another sample by 0.07 mV.
+.option reltol=2e-3
+
 .control
 set num_threads=1
 set wr_singlescale
