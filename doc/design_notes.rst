@@ -102,3 +102,5 @@ Some offset samples stalled with trapezoidal integration
 --------------------------------------------------------
 
 In the first CI run of the array-true column, four of about 70 offset samples (tt seeds 1, 23 and 25, ss_cold seed 23) were still running after 8 to 25 minutes, where the others took under two minutes. Seed 23 at tt stalled in every repeat between 520 ns and 560 ns, when ``sink_fast`` first switches the fast legs of the bench sink and of the 127 lumped sinks on while no row is selected. The stall needed the sign-off's ngspice settings (HSPICE-compatible parsing), and the same deck ran through without them. With Gear's integration method seed 23 reached 600 ns in 2 s, and seeds 1, 23 and 25 each finished in about 50 s. Seed 2, which finished with both methods, moved by less than 0.03 mV in either mode. The sign-off and crossing configurations integrate with Gear's method.
+
+With Gear's method the second CI run no longer stalled, but five of the 90 offset samples (tt seeds 7 and 17, ss_cold seeds 7, 17 and 23) stopped with a time step too small, four of them at 527 ns, when ``sink_fast`` first rises, and one at the start of the second row. Neither more Newton iterations, a shunt resistance or capacitance on every node, a larger gmin, initial conditions on the floating diffusions, nor the lumped devices' mismatch scaled to the average of 127 columns helped. A relative tolerance of 2e-3 instead of 1e-3 let the four samples that were tried run through, and moved the residual of seed 2 by 0.07 mV. The offset bench alone sets it, since the nominal benches ran through at 1e-3 at every corner.
