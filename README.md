@@ -18,7 +18,35 @@ Every line that the array shares carries the other 127 columns in the benches: t
 
 ## Results
 
-The figures of the last sign-off run follow here once it has run on this commit.
+Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run on a clean clone of commit 005bf65. Every block was simulated from its schematic netlist with estimated wire loads and the lumped load of the other 127 columns, so each figure is marked schematic; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+
+| Row | Limit | tt (schematic) | Worst corner (schematic) | Margin | Status |
+|---|---|---|---|---|---|
+| Transfer error, whole column, both modes (function_typical) | at most 2 % | 0.68 % | tt only | 1.32 % | met |
+| Transfer error, fast mode (function_corners) | at most 2 % | 0.52 % | 0.56 % at ss_cold | 1.44 % | met |
+| Residual offset of A1 - A2 at zero signal | at most 1.5 mV sigma | 0.061 mV | 0.090 mV at ff_hot | 1.41 mV | met |
+| Residual offset in low-power mode (project row) | at most 1.5 mV sigma | 0.14 mV | 0.20 mV at ff_hot | 1.30 mV | met |
+| Raw A1 offset, printed beside it | no limit | 3.19 mV | 3.24 mV at ss_cold | | printed |
+| Linear differential output range | at least 200 mV | 515 mV | 377 mV at ss_cold | 177 mV | met |
+| Linearity error over the first 200 mV | at most 2 % | 0.33 % | 0.40 % at ss_cold | 1.60 % | met |
+| Linear range, stretch | at least 300 mV | 515 mV | 377 mV at ss_cold | 77 mV | met |
+| Row cycle, low-power mode, samples within 1 mV | at most 16 us | 10.7 us | 10.7 us, samples within 0.20 mV at ff_hot | 5.3 us | met |
+| Row cycle, fast mode, samples within 1 mV | at most 2 us | 1.95 us | 1.95 us, samples within 0.15 mV at ff_hot | 0.05 us | met |
+| Supply current per column, low-power mode | at most 2 uA | 1.22 uA | tt only | 0.78 uA | met |
+| Supply current per column, fast mode | at most 10 uA | 6.06 uA | tt only | 3.94 uA | met |
+| Supply current, low-power mode, stretch | at most 1 uA | 1.22 uA | tt only | | missed |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 171 uV | tt only | 29 uV | met |
+| Reset history after a bright read, both modes (project row) | at most 1 mV | 0.48 mV | tt only | 0.52 mV | met |
+| First row after a mode change, both directions (project row) | at most 1 mV | 0.37 mV | tt only | 0.63 mV | met |
+| Changes of fast_row inside a row (project row) | 0 | 0 | tt only | | met |
+| Bus load current between reads (project row) | at most 0.01 uA | 0.00002 uA | 0.0035 uA at ff_hot | 0.0065 uA | met |
+| vbp at the A2 strobe against its level between reads (project row) | at most 1 mV | 12.5 mV | 18.6 mV at ss_cold | | missed, open |
+| Model conversion gain | within 2 % | | | | not built |
+| Sequencer bench failures | 0 | | | | not built |
+| Sequencer setup and hold slack | at least 0 ns | | | | not built |
+| Sequencer route violations | 0 | | | | not built |
+
+The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not move with the corner, and the samples' distance from their settled values is the figure that the corners change. The same run printed the fast-mode current at the other corners (5.86 uA at ss_cold, 6.31 uA at ff_hot) and the low-power current (1.20 uA and 1.26 uA), which gate nothing. The whole column at the outer corners and the crossings are recorded in `doc/corners.rst` and `doc/crossings.rst`. Every open item, with its reason, is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -81,7 +109,7 @@ Two longer runs are make targets outside CI. `make -j2 corners` runs the whole c
 
 ## CPU budget
 
-A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends.
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit bb87990 on 8 cores, spent 1870 s in the sign-off and about 33 minutes in all. Its CPU figure was not printed, because of a fault in the time report that is now mended.
 
 ## Files
 
