@@ -18,7 +18,7 @@ Every line that the array shares carries the other 127 columns in the benches: t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run on a clean clone of commit 005bf65. Every block was simulated from its schematic netlist with estimated wire loads and the lumped load of the other 127 columns, so each figure is marked schematic; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run on a clean clone of commit bb87990, which differs from the current code only in the time report of `.ci/run`. Every block was simulated from its schematic netlist with estimated wire loads and the lumped load of the other 127 columns, so each figure is marked schematic; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Limit | tt (schematic) | Worst corner (schematic) | Margin | Status |
 |---|---|---|---|---|---|
