@@ -18,7 +18,7 @@ Every line that the array shares carries the other 127 columns in the benches: t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run on a clean clone of commit bb87990, which differs from the current code only in the time report of `.ci/run`. Every block was simulated from its schematic netlist with estimated wire loads and the lumped load of the other 127 columns, so each figure is marked schematic; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run on a clean clone of commit 005bf65 (a run of commit bb87990, which differs only in the time report of `.ci/run`, gave the same figures). Every block was simulated from its schematic netlist with estimated wire loads and the lumped load of the other 127 columns, so each figure is marked schematic; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Limit | tt (schematic) | Worst corner (schematic) | Margin | Status |
 |---|---|---|---|---|---|
@@ -109,7 +109,7 @@ Two longer runs are make targets outside CI. `make -j2 corners` runs the whole c
 
 ## CPU budget
 
-A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit bb87990 on 8 cores, spent 1870 s in the sign-off and about 33 minutes in all. Its CPU figure was not printed, because of a fault in the time report that is now mended.
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit 005bf65 on a clean clone with 8 cores, took 28 minutes 41 seconds and 196.5 CPU minutes, which is about 100 minutes on 2 cores.
 
 ## Files
 
