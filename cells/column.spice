@@ -9,7 +9,6 @@
 .include wires/column_sink_wires.spice
 .include wires/column_bias_wires.spice
 .include wires/bus_load_wires.spice
-.include wires/readout_core_wires.spice
 .include wires/array_load_wires.spice
 .include wires/column_wires.spice
 
@@ -63,8 +62,7 @@ Xbias ibn vbn vcas vbp vdd_bias vss column_bias
 Xbias_wires ibn vbn vcas vbp vdd_bias vss column_bias_wires
 
 * readout core
-Xcore col shs_line shr_line cb_line colsel_n_line bus_s bus_r vdd vss readout_core
-Xcore_wires col shs_line shr_line cb_line colsel_n_line bus_s bus_r vdd vss readout_core_wires
+Xcore col shs_line shr_line cb_line colsel_n_line bus_s bus_r vss readout_core
 
 * bus loads, one for each line of the column's own bus pair
 Xload_s bus_s vbp colsel_n_line vdd vss bus_load

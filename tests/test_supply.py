@@ -158,9 +158,36 @@ DEVICES = {
 }
 
 
-def noise_run(folder, devices=None, sample=40e-6, crowbar=58e-6):
+# Hierarchical core, as the schematic gives it
+HIERARCHICAL_CORE = """.subckt readout_core col shs shr cb colsel_n bus_s bus_r vss
+Xsample_s col shs hold_s vss sample_hold
+Xfollower_s hold_s colsel_n bus_s source_s vss output_follower
+Xfollower_r hold_r colsel_n bus_r source_r vss output_follower
+.ends readout_core
+"""
+
+# Flat core with numbered devices, as the extraction gives it
+FLAT_CORE = """.subckt readout_core col shs shr cb colsel_n bus_s bus_r vss
+X3 source_s colsel_n bus_s bus_s sky130_fd_pr__pfet_01v8_lvt ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=0.35
+X4 bus_r colsel_n source_r bus_r sky130_fd_pr__pfet_01v8_lvt ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=0.35
+X5 source_r colsel_n source_s vss sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.5
+X7 vss hold_s source_s source_s
++ sky130_fd_pr__pfet_01v8_lvt ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
+X14 source_r hold_r vss source_r sky130_fd_pr__pfet_01v8_lvt ad=4.64 pd=32.58 as=4.64 ps=32.58 w=16 l=1
+Cw1 hold_s vss 1e-15
+.ends readout_core
+"""
+
+# The same devices as DEVICES, under the flat core's names
+FLAT_DEVICES = {name.replace("xfollower_s.xm1", "x7").replace("xfollower_s.xm2", "x3")
+                .replace("xfollower_r.xm1", "x14").replace("xfollower_r.xm2", "x4"): value
+                for name, value in DEVICES.items()} | {"m.xcolumn.xcore.x5.msky130_fd_pr__nfet_01v8_lvt": 90e-6}
+
+
+def noise_run(folder, devices=None, sample=40e-6, crowbar=58e-6, core=HIERARCHICAL_CORE):
     devices = DEVICES if devices is None else devices
     (folder / "run.log").write_text(f"noise_sample_v = {sample:.6e}\nnoise_crowbar_v = {crowbar:.6e}\n")
+    (folder / "cells.spice").write_text(core)
     lines = [f"onoise_total_{name} = {value:.6e}" for name, value in devices.items()]
     lines += [f"onoise_total_{name}_id = {value / 2:.6e}" for name, value in devices.items()]
     (folder / "follower_noise.txt").write_text("\n".join(lines) + "\n")
@@ -176,6 +203,39 @@ def test_noise_sums_each_stage(tmp_path):
     assert values["load_s_uv"] == pytest.approx(30.0)
     assert values["load_share_pct"] == pytest.approx(100 * 2 * 30e-6**2 / follower**2)
     assert values["follower_devices"] == 6
+
+
+def test_noise_finds_the_devices_of_a_flat_core_by_their_nets(tmp_path):
+    print("summing the noise of an extracted core, whose devices are numbered")
+    noise_run(tmp_path, FLAT_DEVICES, core=FLAT_CORE)
+    values = post.noise(tmp_path, VDD)
+    follower = math.sqrt(2 * 60e-6**2 + 2 * 20e-6**2 + 2 * 30e-6**2)
+    assert values["follower_uv"] == pytest.approx(follower * 1e6)
+    assert values["follower_s_uv"] == pytest.approx(math.sqrt(60e-6**2 + 20e-6**2) * 1e6)
+    assert values["follower_devices"] == 6
+
+
+def test_noise_keeps_the_sides_of_a_flat_core_apart(tmp_path):
+    print("making the signal follower of an extracted core louder than the reset one")
+    devices = dict(FLAT_DEVICES)
+    devices["m.xcolumn.xcore.x7.msky130_fd_pr__pfet_01v8_lvt"] = 120e-6
+    noise_run(tmp_path, devices, core=FLAT_CORE)
+    values = post.noise(tmp_path, VDD)
+    assert values["follower_s_uv"] == pytest.approx(math.sqrt(120e-6**2 + 20e-6**2) * 1e6)
+    assert values["follower_r_uv"] == pytest.approx(math.sqrt(60e-6**2 + 20e-6**2) * 1e6)
+
+
+def test_noise_refuses_a_core_device_on_both_sides(tmp_path):
+    print("wiring a flat core's follower to both hold nodes")
+    noise_run(tmp_path, FLAT_DEVICES, core=FLAT_CORE.replace("X14 source_r hold_r", "X14 source_r hold_s"))
+    with pytest.raises(WaveError, match="x14 touches the nets of 2 sides"):
+        post.noise(tmp_path, VDD)
+
+
+def test_noise_refuses_a_missing_core(tmp_path):
+    noise_run(tmp_path, core="* no core here\n")
+    with pytest.raises(WaveError, match="no readout_core"):
+        post.noise(tmp_path, VDD)
 
 
 @pytest.mark.parametrize("block", ["follower_s", "follower_r", "load_s", "load_r"])
@@ -201,7 +261,8 @@ def test_noise_refuses_a_stage_that_is_not_positive(tmp_path, stage, value):
         post.noise(tmp_path, VDD)
 
 
-def test_noise_refuses_a_missing_file(tmp_path):
+@pytest.mark.parametrize("name", ["follower_noise.txt", "cells.spice"])
+def test_noise_refuses_a_missing_file(tmp_path, name):
     noise_run(tmp_path)
-    (tmp_path / "follower_noise.txt").unlink()
+    (tmp_path / name).unlink()
     assert post.main(["noise", str(tmp_path), "--vdd", str(VDD)]) == 1

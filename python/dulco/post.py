@@ -471,7 +471,29 @@ def current(folder, vdd):
 
 NOISE_PARTS = {"sample": 2, "crowbar": 1, "follower": 2}
 FOLLOWER_STAGE = re.compile(r"\.x(follower|load)_([sr])\.")
+FLAT_CORE_DEVICE = re.compile(r"\.xcore\.(x[^.]+)\.m")
 STAGE_DEVICES = ("follower_s", "follower_r", "load_s", "load_r")
+CORE_SIDES = {"s": {"hold_s", "source_s", "bus_s"}, "r": {"hold_r", "source_r", "bus_r"}}
+
+
+def core_output_devices(text):
+    """{device: side} for the pfets of a flat readout_core, such as an extracted one, from the nets they touch.
+
+    An extracted core has numbered devices, so its followers and column switches are known by their nets.
+    A hierarchical core has none at its own level and gives an empty map."""
+    match = re.search(r"(?ims)^\.subckt\s+readout_core\s.*?^\.ends", text)
+    if not match:
+        raise WaveError("noise: the cell netlist holds no readout_core")
+    found = {}
+    for line in match[0].replace("\n+", " ").splitlines()[1:]:
+        fields = line.lower().split()
+        if not fields or not fields[0].startswith("x") or not any("pfet" in field for field in fields):
+            continue
+        sides = [side for side, nets in CORE_SIDES.items() if nets & set(fields[1:5])]
+        if len(sides) != 1:
+            raise WaveError(f"noise: core device {fields[0]} touches the nets of {len(sides)} sides, not one")
+        found[fields[0]] = sides[0]
+    return found
 
 
 def _printed(text, name, where):
@@ -504,10 +526,11 @@ def noise(folder, vdd):
     """Sampled noise of each stage, from the .noise runs of the deck.
 
     The sampling and crowbar stages are whole .noise totals printed in run.log. The follower stage is the
-    root sum of the devices of both output followers and both bus loads, from follower_noise.txt. Every
+    root sum of the devices of both output followers and both bus loads, from follower_noise.txt, with the
+    core's devices told apart through the run's cell netlist, cells.spice. Every
     stage, and each of the four blocks of the follower stage, must be present with a positive total."""
-    log, devices = folder / "run.log", folder / "follower_noise.txt"
-    for path in (log, devices):
+    log, devices, cells = folder / "run.log", folder / "follower_noise.txt", folder / "cells.spice"
+    for path in (log, devices, cells):
         if not path.is_file():
             raise WaveError(f"noise: {path} is missing")
     text = log.read_text(errors="replace")
@@ -516,12 +539,16 @@ def noise(folder, vdd):
         if not value > 0:
             raise WaveError(f"noise: the {name} stage total is {value:.4g} V, not positive")
 
-    # Sort the follower stage's devices by block
+    # Sort the follower stage's devices by block, by name in a hierarchical core and by net in a flat one
+    sides = core_output_devices(cells.read_text(errors="replace"))
     blocks = {block: [] for block in STAGE_DEVICES}
     for name, value in device_noise(devices.read_text(errors="replace")).items():
         match = FOLLOWER_STAGE.search(name)
+        flat = FLAT_CORE_DEVICE.search(name)
         if match:
             blocks[f"{match[1]}_{match[2]}"].append(value)
+        elif flat and flat[1] in sides:
+            blocks[f"follower_{sides[flat[1]]}"].append(value)
     for block, parts in blocks.items():
         if not parts:
             raise WaveError(f"noise: no device of {block} is in follower_noise.txt")
