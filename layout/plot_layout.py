@@ -34,7 +34,8 @@ def main(argv=None):
         print(f"plot_layout: {args.gds} has {len(layout.top_cells())} top cells, not one", file=sys.stderr)
         return 1
     top = layout.top_cell()
-    top.transform_into(db.ICplxTrans(1.0, 90.0, False, 0, 0))
+    turned_top = layout.create_cell(f"{top.name}_turned")
+    turned_top.insert(db.DCellInstArray(top.cell_index(), db.DTrans(db.DTrans.R90)))
     turned = args.png.with_suffix(".turned.gds")
     layout.write(str(turned))
 
@@ -57,10 +58,15 @@ def main(argv=None):
         print(f"plot_layout: {args.layers} names none of the drawn layers", file=sys.stderr)
         return 1
     view.max_hier()
-    view.zoom_fit()
 
-    # Size the picture to the layout
-    box = view.cellview(0).layout().top_cell().dbbox()
+    # Frame the drawn layers, and size the picture to them
+    shown_layout = view.cellview(0).layout()
+    box = db.DBox()
+    for index in shown_layout.layer_indexes():
+        info = shown_layout.get_info(index)
+        if (info.layer, info.datatype) in SHOWN:
+            box += shown_layout.top_cell().dbbox_per_layer(index)
+    view.zoom_box(box)
     height = max(1, round(args.width * box.height() / box.width()))
     args.png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(args.png), args.width, height)

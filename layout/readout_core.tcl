@@ -103,7 +103,6 @@ for {set k 0} {$k < 9} {incr k} {
 
 # Bridge each hold unit to its strap at the core edge
 set row_n 221.0
-set hold_top [expr {$row_n - 0.45}]
 for {set k 1} {$k < 9} {incr k} {
     set y [expr {$first_unit + $k * $pitch}]
     if {[lindex $units $k] eq "A"} {

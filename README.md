@@ -50,21 +50,40 @@ The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not m
 
 ## Blocks
 
-Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside its device. Estimated wire loads sit in `cells/wires/`, one file a block, instantiated by the level above.
+Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for each size beside its device. Estimated wire loads of the schematic blocks sit in `cells/wires/`, one file a block, instantiated by the level above. The readout core has none, since its wiring comes from its extracted layout, and its netlist holds devices only so that it can be compared with the layout.
 
 | Block | Ports | Contents |
 |---|---|---|
 | pixel | vdd pd rst rd sel col vss | nfet_01v8_lvt reset, follower (W/L 10) and select. The reset drain is the row's `rd` line. |
 | column_sink | col vbn vcas fast vss | Cascoded NMOS sink, 0.4 uA, with a 4.0 uA leg switched in by `fast`. |
 | column_bias | ibn vbn vcas vbp vdd vss | Mirror reference, cascode bias and bus-load bias from a 1 uA bench current, shared by 128 columns. `vbp` is decoupled to vdd by 29 pF of MIM. |
-| sample_hold | col sh hold vss | nfet_01v8_lvt switch and four 0.5 pF cap_mim_m3_1 units. |
-| crowbar | hold_s hold_r cb vss | nfet_01v8_lvt switch between the hold nodes. |
-| output_follower | hold colsel_n bus source vdd vss | pfet_01v8_lvt follower with its bulk on its source, 0.5 pF MIM on the source, pfet_01v8_lvt column switch. |
+| sample_hold | col sh hold vss | nfet_01v8_lvt switch and four 0.5 pF cap_mim_m3_1 units, part of the drawn core. |
+| crowbar | hold_s hold_r cb vss | nfet_01v8_lvt switch between the hold nodes, part of the drawn core. |
+| output_follower | hold colsel_n bus source vss | pfet_01v8_lvt follower with its bulk on its source, 0.5 pF MIM on the source, pfet_01v8_lvt column switch, part of the drawn core. |
 | bus_load | bus vbp colsel_n vdd vss | PMOS load of 5 uA on one bus line, cut at its source by a standard-threshold switch on `colsel_n`, with balance units that return its gate charge to `vbp`. |
-| readout_core | col shs shr cb colsel_n bus_s bus_r vdd vss | Both hold branches, the crowbar, both followers and an equalizer that ties the follower sources together between reads. |
+| readout_core | col shs shr cb colsel_n bus_s bus_r vss | Both hold branches, the crowbar, both followers and an equalizer that ties the follower sources together between reads. Drawn in `layout/readout_core.tcl`. |
 | row_driver | rst rd sel rst_line rd_line sel_line vdd_logic vss | sky130_fd_sc_hd__buf_4 on each row line of one row. |
 | array_load | shared lines and lumped nodes | The other 127 columns as kit devices with m=127, for the benches. `cells/array_load.py` writes it from the block cells, so run it again after you change a block. |
 | column | bench top level | 16 pixels, sink, bias, core, two bus loads, the array load and sky130_fd_sc_hd__buf_8 on every column control line. |
+
+## Readout core layout
+
+The readout core is drawn in Magic by one script, `layout/readout_core.tcl`, which places the kit's device generators and wires them by coordinates. `make layout` runs it and writes `build/layout/readout_core.gds`. Every column bench simulates the core as Magic extracts it from that layout, with the capacitance of its wiring, while the other blocks stay schematic.
+
+![Readout core layout, lying on its side with the transistors at the left](doc/readout_core_layout.png)
+
+The core is 20 um wide, the pitch of two 10 um pixels read at top and bottom, and 226.4 um tall. The picture above, drawn from the GDS by `layout/plot_layout.py` (`make layout-picture`), lies on its side, so its left end is the top of the core.
+
+| Part | Placement |
+|---|---|
+| Hold units | Eight 0.5 pF MIM units of 14 by 17.5 um in one column, ABBA BAAB from the top, so both branches share a centroid. The B units are mirrored, so each unit's bottom-plate strip lies between its top plate and the other branch's strap. |
+| Shields | An m4 bar on vss lies between every two top plates. The coupling between `hold_s` and `hold_r` extracts at 0.2 fF. |
+| Hold straps | `hold_s` runs up the left edge in m4 and `hold_r` up the right edge. |
+| Source capacitors | One unit at each end of the column. The far one, on `source_r`, reaches its follower in metal1 under the vss bottom plates. |
+| Transistors | Above the column. The two sampling switches sit side by side in one orientation with the crowbar on the axis between them. The followers and column switches are mirrored about the axis, each in its own n-well, with the equalizer below them on the axis. |
+| Ports | `col` on metal3 at the top edge. The row-wide lines `shs`, `shr`, `cb`, `colsel_n`, `bus_s`, `bus_r` and `vss` cross the core on metal2 and are labelled at its left edge. |
+
+The core has its own sign-off, `signoff/readout_core.toml`, of kind analog. It checks the layout against the kit's rules in KLayout and Magic, compares it with `cells/readout_core.spice` in netgen, extracts it, and holds the residual offset of the core alone to its limit.
 
 ## Sequencer
 
@@ -119,7 +138,8 @@ A machine of this kind may have only 2 cores, and CI must end within 120 minutes
 | `rtl/` | Sequencer and its co-simulation wrapper |
 | `benches/` | ngspice benches, one for each bench named in the specification's rows |
 | `python/dulco/` | Measurement code that the benches run after each simulation |
-| `tests/` | Tests of the measurement code, with their cases in `tests/cases/` |
+| `tests/` | Tests of the measurement code, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `layout/` | Magic script of the readout core and the script that draws its picture |
 | `crossings/`, `mk/` | Configuration of the crossing runs, and the make targets |
 | `doc/` | Design review table, design notes and the recorded corner and crossing runs |
