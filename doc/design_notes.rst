@@ -104,3 +104,18 @@ Some offset samples stalled with trapezoidal integration
 In the first CI run of the array-true column, four of about 70 offset samples (tt seeds 1, 23 and 25, ss_cold seed 23) were still running after 8 to 25 minutes, where the others took under two minutes. Seed 23 at tt stalled in every repeat between 520 ns and 560 ns, when ``sink_fast`` first switches the fast legs of the bench sink and of the 127 lumped sinks on while no row is selected. The stall needed the sign-off's ngspice settings (HSPICE-compatible parsing), and the same deck ran through without them. With Gear's integration method seed 23 reached 600 ns in 2 s, and seeds 1, 23 and 25 each finished in about 50 s. Seed 2, which finished with both methods, moved by less than 0.03 mV in either mode. The sign-off and crossing configurations integrate with Gear's method.
 
 With Gear's method the second CI run no longer stalled, but five of the 90 offset samples (tt seeds 7 and 17, ss_cold seeds 7, 17 and 23) stopped with a time step too small, four of them at 527 ns, when ``sink_fast`` first rises, and one at the start of the second row. Neither more Newton iterations, a shunt resistance or capacitance on every node, a larger gmin, initial conditions on the floating diffusions, nor the lumped devices' mismatch scaled to the average of 127 columns helped. A relative tolerance of 2e-3 instead of 1e-3 let the four samples that were tried run through, and moved the residual of seed 2 by 0.07 mV. The offset bench alone sets it, since the nominal benches ran through at 1e-3 at every corner.
+
+Core bench crept with its pixel held in reset
+---------------------------------------------
+
+The core bench feeds the drawn core from a real pixel, sink and column line, with the pixel held in reset so that both branches sample one steady level. With the reset drain on the supply, the floating diffusion sat in the soft-reset tail at 1.61 V, put the column at 0.90 V instead of the 0.66 V dark level, and kept creeping through the run. With the drain 0.5 V below the supply the reset switch conducted so little at ss_cold that the kick of the select switch alone moved the residual by about 4.5 mV, and the reads were not steady by the fourth row. The drain now sits 0.6 V below the supply, where the switch conducts about 0.5 uS at ss_cold and the third read lies within 1 uV of the fourth. The column then sits about 110 mV below the dark level at tt, a dim signal.
+
+Core residual needed a tighter tolerance
+----------------------------------------
+
+The core's residual is a few hundred microvolts between nodes near 1 V. At ngspice's default relative tolerance one ff_hot mismatch sample moved its column level by 3 mV and its last two reads differed by 39 uV. At 1e-4 and 3e-5, single ss_cold samples were still off by 15 uV and 5 uV. The core bench runs at 1e-5, where the reads lie within 0.2 uV of a run at 3e-6, in about 1.8 times the time.
+
+The core alone shows a fixed residual from follower coupling
+------------------------------------------------------------
+
+The core bench gives a mean residual of about 0.69 mV at tt (0.48 mV to 1.0 mV over the corners), which the sigma row does not count. Between reads the equalized follower sources fall by tens of millivolts, and the followers' gate-source capacitance carries about 1.5 % of that into the hold nodes. ``hold_s``, sampled 17 clocks before ``hold_r``, follows it for longer. Across mismatch samples the residual follows the follower offset with a slope of 1.3 % to 1.7 %, and only 6 to 14 uV of its spread is left once that is removed. No change was made, since the spread stays far under its limit.

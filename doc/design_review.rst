@@ -39,7 +39,7 @@ Review of the plan
      - The output follower had no ground port, so the bus load current had no return and both bus lines rose to vdd.
      - serious
      - ``output_follower`` has a ``vss`` port and its drain is on it.
-     - every column bench (a dead follower fails the transfer rows).
+     - every column bench (a dead follower fails the transfer rows), and the LVS of the drawn core.
    * - R6
      - A single zero-signal row samples a floating diffusion that was never reset, so the offset bench measured the whole reset level with about 15 mV sigma.
      - serious
@@ -64,7 +64,7 @@ Review of the plan
      - A configuration of kind models runs no DRC, LVS or extraction, so the drawn core and its layout fault would have nothing to fail.
      - serious
      - The drawn core gets a configuration of kind analog with a locked limits file.
-     - not built yet (pending: drawn core).
+     - ``signoff/readout_core.toml``: DRC in KLayout and Magic, LVS against ``cells/readout_core.spice``, capacitance extraction and the row core_residual_offset. The planted fault ``tests/faults/unwired_hold_unit.patch`` leaves a hold unit unwired and fails its LVS.
    * - R11
      - The CPU estimate left out the planted faults, which rerun their rows at every corner.
      - minor

@@ -22,6 +22,7 @@ FIGURES = {
     "linearity": ["range_mv", "error_pct", "dark_column_v"],
     "settling": ["row_cycle_lp_us", "row_cycle_fast_us", "sample_error_lp_mv", "sample_error_fast_mv", "sample_error_mode_change_mv"],
     "offset": ["residual_mv", "raw_a1_mv", "residual_lp_mv", "raw_a1_lp_mv"],
+    "core": ["residual_mv", "raw_a1_mv", "a2_mv"],
     "current": ["lp_ua", "fast_ua", "vbp_step_mv", "idle_load_ua"],
     "noise": ["readout_uv"],
 }
@@ -305,6 +306,18 @@ HOLD_ROOM = 0.3
 LOAD_ROOM = 0.15
 
 
+def _in_windows(bus, hold, names, where, vdd):
+    """Fail a bus line and the level on its follower's gate that leave a live column's windows."""
+    bus_name, hold_name = names
+    if not HOLD_FLOOR <= hold <= vdd - HOLD_ROOM:
+        raise MeasureFailed(f"{hold_name} is {hold:.3f} V {where}, outside {HOLD_FLOOR:g} V to {vdd - HOLD_ROOM:.2f} V")
+    if not FOLLOWER_VSG[0] <= bus - hold <= FOLLOWER_VSG[1]:
+        raise MeasureFailed(f"{bus_name} lies {bus - hold:.3f} V above {hold_name} {where}, "
+                            f"outside a follower's {FOLLOWER_VSG[0]:g} V to {FOLLOWER_VSG[1]:g} V")
+    if bus > vdd - LOAD_ROOM:
+        raise MeasureFailed(f"{bus_name} is {bus:.3f} V {where}, above the bus load's limit of {vdd - LOAD_ROOM:.2f} V")
+
+
 def _working(read, vdd):
     """Fail a read whose bus lines or hold nodes leave a live column's windows at either strobe."""
     for name in STROBED:
@@ -313,14 +326,7 @@ def _working(read, vdd):
     for strobe, index in (("A1", 0), ("A2", 1)):
         for side in ("s", "r"):
             bus, hold = read.strobed[f"bus_{side}"][index], read.strobed[f"hold_{side}"][index]
-            where = f"at the {strobe} strobe of the {read.mode} {read.where()}"
-            if not HOLD_FLOOR <= hold <= vdd - HOLD_ROOM:
-                raise MeasureFailed(f"hold_{side} is {hold:.3f} V {where}, outside {HOLD_FLOOR:g} V to {vdd - HOLD_ROOM:.2f} V")
-            if not FOLLOWER_VSG[0] <= bus - hold <= FOLLOWER_VSG[1]:
-                raise MeasureFailed(f"bus_{side} lies {bus - hold:.3f} V above hold_{side} {where}, "
-                                    f"outside a follower's {FOLLOWER_VSG[0]:g} V to {FOLLOWER_VSG[1]:g} V")
-            if bus > vdd - LOAD_ROOM:
-                raise MeasureFailed(f"bus_{side} is {bus:.3f} V {where}, above the bus load's limit of {vdd - LOAD_ROOM:.2f} V")
+            _in_windows(bus, hold, (f"bus_{side}", f"hold_{side}"), f"at the {strobe} strobe of the {read.mode} {read.where()}", vdd)
 
 
 def offset(folder, vdd):
@@ -348,6 +354,95 @@ def offset(folder, vdd):
     return {"residual_mv": steady_fast.output * 1e3, "raw_a1_mv": steady_fast.a1 * 1e3, "a2_mv": steady_fast.a2 * 1e3,
             "residual_lp_mv": steady_low_power.output * 1e3, "raw_a1_lp_mv": steady_low_power.a1 * 1e3,
             "a2_lp_mv": steady_low_power.a2 * 1e3, "residual_first_lp_mv": first_low_power.output * 1e3}
+
+
+# The core bench reads four rows, and its last two reads must agree within 20 uV
+CORE_READS = 4
+CORE_STEADY = 0.02e-3
+
+
+def _one_pulse(pulses, start, end, name, where):
+    """The one pulse of a line that rises inside [start, end), or a failure naming the line."""
+    inside = [pulse for pulse in pulses if start <= pulse[0] < end]
+    if len(inside) != 1:
+        raise MeasureFailed(f"{where} holds {len(inside)} {name} pulses, not one")
+    return inside[0]
+
+
+def _core_reads(waves, vdd):
+    """(A1, A2, column level at the shr instant, A1 instant, A2 instant) of every read of the core bench, in time order.
+
+    After the previous read's A2 instant, each read must hold one shs pulse and then one shr pulse inside one sel
+    pulse, then a colsel_n fall, the A1 strobe fall, one cb pulse and the A2 strobe fall, with colsel_n low
+    through both strobes. A read that breaks this order fails the run, since a crowbar before A1 or a
+    sample inside the read would hide the offset."""
+    level = vdd / 2
+    firsts, seconds = waves.crossings("a1_strobe", level, "fall"), waves.crossings("a2_strobe", level, "fall")
+    if len(firsts) != CORE_READS or len(seconds) != CORE_READS:
+        raise MeasureFailed(f"the run holds {len(firsts)} A1 and {len(seconds)} A2 strobe falls, not {CORE_READS} of each")
+    pulses = {name: waves.pulses(name, level) for name in ("sel", "shs", "shr", "cb")}
+    falls, rises = waves.crossings("colsel_n", level, "fall"), waves.crossings("colsel_n", level, "rise")
+
+    reads, start = [], waves.time[0]
+    for number, (a1_time, a2_time) in enumerate(zip(firsts, seconds), start=1):
+        where = f"read {number} of the core at {a1_time * 1e6:.4f} us"
+        if not start < a1_time < a2_time:
+            raise MeasureFailed(f"{where} has its strobes out of order")
+
+        # Check the samples inside the select, before the read
+        sel = _one_pulse(pulses["sel"], start, a1_time, "sel", where)
+        shs = _one_pulse(pulses["shs"], start, a1_time, "shs", where)
+        shr = _one_pulse(pulses["shr"], start, a1_time, "shr", where)
+        if not (sel[0] - EDGE <= shs[0] and shs[1] < shr[0] and shr[1] <= sel[1] + EDGE):
+            raise MeasureFailed(f"{where} samples outside its select, or takes shr before shs")
+
+        # Check that the crowbar closes between the strobes alone, and that no sample moves there
+        if any(start <= pulse[0] < a1_time for pulse in pulses["cb"]):
+            raise MeasureFailed(f"{where} closes the crowbar before its A1 strobe")
+        _one_pulse(pulses["cb"], a1_time, a2_time, "cb", where)
+        for name in ("sel", "shs", "shr"):
+            if any(a1_time <= pulse[0] <= a2_time for pulse in pulses[name]):
+                raise MeasureFailed(f"{where} raises {name} between its strobes")
+
+        # Check that colsel_n falls after shr and stays low through both strobes
+        fall = [time for time in falls if shr[1] < time < a1_time]
+        if len(fall) != 1 or any(fall[0] < time <= a2_time for time in rises):
+            raise MeasureFailed(f"{where} does not hold colsel_n low from after shr through both strobes")
+
+        # Take the outputs at the strobes' falling edges, with no lead time
+        a1 = waves.at("bus_r", a1_time) - waves.at("bus_s", a1_time)
+        a2 = waves.at("bus_r", a2_time) - waves.at("bus_s", a2_time)
+        reads.append((a1, a2, waves.at("col", shr[1]), a1_time, a2_time))
+        start = a2_time
+    return reads
+
+
+def core(folder, vdd):
+    """Residual offset of the readout core alone, both branches sampling one column level, from its last read.
+
+    The read must be steady: the read before it must give the same A1 - A2 within 20 uV. Both strobes must find
+    each bus line within a live column's windows against the column level that the holds sampled."""
+    waves = Waves.read(folder / "waves.txt")
+    reads = _core_reads(waves, vdd)
+
+    # Print every read and check the levels of each
+    print(f"{'read':>4} {'A1_mV':>10} {'A2_mV':>10} {'A1-A2_mV':>10} {'col_V':>8}")
+    for number, (a1, a2, col, a1_time, a2_time) in enumerate(reads, start=1):
+        print(f"{number:>4} {a1 * 1e3:>10.4f} {a2 * 1e3:>10.4f} {(a1 - a2) * 1e3:>10.4f} {col:>8.4f}")
+        for strobe, time in (("A1", a1_time), ("A2", a2_time)):
+            for side in ("s", "r"):
+                _in_windows(waves.at(f"bus_{side}", time), col, (f"bus_{side}", "the sampled column level"),
+                            f"at the {strobe} strobe of read {number}", vdd)
+
+    # Check that the last read is steady
+    (earlier_a1, earlier_a2, *_), (a1, a2, col, *_) = reads[-2], reads[-1]
+    change = (a1 - a2) - (earlier_a1 - earlier_a2)
+    print(f"the last read differs from the one before by {change * 1e3:.4f} mV")
+    if abs(change) > CORE_STEADY:
+        raise MeasureFailed(f"the last two reads differ by {change * 1e3:.4f} mV, more than {CORE_STEADY * 1e3:g} mV, "
+                            "so the core has not reached a steady read")
+    return {"residual_mv": (a1 - a2) * 1e3, "raw_a1_mv": a1 * 1e3, "a2_mv": a2 * 1e3, "column_v": col,
+            "read_change_mv": change * 1e3}
 
 
 CURRENT_ROWS = {"fast": 4, "lp": 2}
