@@ -18,35 +18,37 @@ Every line that the array shares carries the other 127 columns in the benches: t
 
 ## Results
 
-Every figure below comes from `signoff run signoff/dulco.toml` inside `.ci/run`, run on a clean clone of commit 005bf65 (a run of commit bb87990, which differs only in the time report of `.ci/run`, gave the same figures). Every block was simulated from its schematic netlist with estimated wire loads and the lumped load of the other 127 columns, so each figure is marked schematic; nothing is drawn or extracted yet. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+Every figure below comes from `.ci/run` on a clean clone of commit 808e9d9, which ran `signoff run` on both configurations. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring, and the other blocks from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. signoff calls such a run "schematic", since part of it is, so each figure of the column is marked "extracted core". The row of the core alone is fully extracted. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
 
-| Row | Limit | tt (schematic) | Worst corner (schematic) | Margin | Status |
+| Row | Limit | tt | Worst corner | Margin | Status |
 |---|---|---|---|---|---|
-| Transfer error, whole column, both modes (function_typical) | at most 2 % | 0.68 % | tt only | 1.32 % | met |
-| Transfer error, fast mode (function_corners) | at most 2 % | 0.52 % | 0.56 % at ss_cold | 1.44 % | met |
-| Residual offset of A1 - A2 at zero signal | at most 1.5 mV sigma | 0.061 mV | 0.090 mV at ff_hot | 1.41 mV | met |
-| Residual offset in low-power mode (project row) | at most 1.5 mV sigma | 0.14 mV | 0.20 mV at ff_hot | 1.30 mV | met |
-| Raw A1 offset, printed beside it | no limit | 3.19 mV | 3.24 mV at ss_cold | | printed |
-| Linear differential output range | at least 200 mV | 515 mV | 377 mV at ss_cold | 177 mV | met |
-| Linearity error over the first 200 mV | at most 2 % | 0.33 % | 0.40 % at ss_cold | 1.60 % | met |
-| Linear range, stretch | at least 300 mV | 515 mV | 377 mV at ss_cold | 77 mV | met |
-| Row cycle, low-power mode, samples within 1 mV | at most 16 us | 10.7 us | 10.7 us, samples within 0.20 mV at ff_hot | 5.3 us | met |
-| Row cycle, fast mode, samples within 1 mV | at most 2 us | 1.95 us | 1.95 us, samples within 0.15 mV at ff_hot | 0.05 us | met |
-| Supply current per column, low-power mode | at most 2 uA | 1.22 uA | tt only | 0.78 uA | met |
-| Supply current per column, fast mode | at most 10 uA | 6.06 uA | tt only | 3.94 uA | met |
+| Transfer error, whole column, both modes (function_typical) | at most 2 % | 0.72 % | tt only | 1.28 % | met, extracted core |
+| Transfer error, fast mode (function_corners) | at most 2 % | 0.65 % | 0.71 % at ff_hot | 1.29 % | met, extracted core |
+| Residual offset of A1 - A2 at zero signal | at most 1.5 mV sigma | 0.086 mV | 0.090 mV at ff_hot | 1.41 mV | met, extracted core |
+| Residual offset of the drawn core alone (core_residual_offset) | at most 1.5 mV sigma | 0.040 mV | 0.047 mV at ff_hot | 1.45 mV | met, extracted |
+| Residual offset in low-power mode (project row) | at most 1.5 mV sigma | 0.14 mV | 0.19 mV at ff_hot | 1.31 mV | met, extracted core |
+| Raw A1 offset, printed beside it | no limit | 3.16 mV | 3.16 mV at tt | | printed, extracted core |
+| Linear differential output range | at least 200 mV | 494 mV | 376 mV at ss_cold | 176 mV | met, extracted core |
+| Linearity error over the first 200 mV | at most 2 % | 0.44 % | 0.59 % at ff_hot | 1.41 % | met, extracted core |
+| Linear range, stretch | at least 300 mV | 494 mV | 376 mV at ss_cold | 76 mV | met, extracted core |
+| Row cycle, low-power mode, samples within 1 mV | at most 16 us | 10.7 us | 10.7 us, samples within 0.19 mV at ff_hot | 5.3 us | met, extracted core |
+| Row cycle, fast mode, samples within 1 mV | at most 2 us | 1.95 us | 1.95 us, samples within 0.16 mV at ff_hot | 0.05 us | met, extracted core |
+| Supply current per column, low-power mode | at most 2 uA | 1.22 uA | tt only | 0.78 uA | met, extracted core |
+| Supply current per column, fast mode | at most 10 uA | 6.06 uA | tt only | 3.94 uA | met, extracted core |
 | Supply current, low-power mode, stretch | at most 1 uA | 1.22 uA | tt only | | missed |
-| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 171 uV | tt only | 29 uV | met |
-| Reset history after a bright read, both modes (project row) | at most 1 mV | 0.48 mV | tt only | 0.52 mV | met |
-| First row after a mode change, both directions (project row) | at most 1 mV | 0.37 mV | tt only | 0.63 mV | met |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 170 uV | tt only | 30 uV | met, extracted core |
+| Reset history after a bright read, both modes (project row) | at most 1 mV | 0.71 mV | tt only | 0.29 mV | met, extracted core |
+| First row after a mode change, both directions (project row) | at most 1 mV | 0.40 mV | tt only | 0.60 mV | met, extracted core |
 | Changes of fast_row inside a row (project row) | 0 | 0 | tt only | | met |
-| Bus load current between reads (project row) | at most 0.01 uA | 0.00002 uA | 0.0035 uA at ff_hot | 0.0065 uA | met |
+| Bus load current between reads (project row) | at most 0.01 uA | 0.00002 uA | 0.0035 uA at ff_hot | 0.0065 uA | met, extracted core |
 | vbp at the A2 strobe against its level between reads (project row) | at most 1 mV | 12.5 mV | 18.6 mV at ss_cold | | missed, open |
+| Core DRC (KLayout and Magic) and LVS | clean, match | clean, 18 devices and 8 ports match | | | met |
 | Model conversion gain | within 2 % | | | | not built |
 | Sequencer bench failures | 0 | | | | not built |
 | Sequencer setup and hold slack | at least 0 ns | | | | not built |
 | Sequencer route violations | 0 | | | | not built |
 
-The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not move with the corner, and the samples' distance from their settled values is the figure that the corners change. The same run printed the fast-mode current at the other corners (5.86 uA at ss_cold, 6.31 uA at ff_hot) and the low-power current (1.20 uA and 1.26 uA), which gate nothing. The whole column at the outer corners and the crossings are recorded in `doc/corners.rst` and `doc/crossings.rst`. Every open item, with its reason, is listed in `signoff/pending`.
+The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not move with the corner, and the samples' distance from their settled values is the figure that the corners change. The same run printed the fast-mode current at the other corners (5.86 uA at ss_cold, 6.31 uA at ff_hot) and the low-power current (1.20 uA and 1.26 uA), which gate nothing. Both planted faults were caught: the unwired hold unit failed the core's LVS and the uncut bus load failed the idle-load row. The whole column at the outer corners and the crossings are recorded in `doc/corners.rst` and `doc/crossings.rst`, from runs made before the core was drawn. Every open item, with its reason, is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -128,7 +130,7 @@ Two longer runs are make targets outside CI. `make -j2 corners` runs the whole c
 
 ## CPU budget
 
-A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit 005bf65 on a clean clone with 8 cores, took 28 minutes 41 seconds and 196.5 CPU minutes, which is about 100 minutes on 2 cores.
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit 808e9d9 on a clean clone with 8 cores, took 28 minutes 11 seconds and 180.8 CPU minutes, which is about 90 minutes on 2 cores. Of that, the core's own offset row takes about 8.5 CPU minutes, 90 samples of about 5.6 CPU seconds each, as measured while designing.
 
 ## Files
 
