@@ -101,6 +101,8 @@ The sequencer in `rtl/sequencer.sv` runs from a 20 MHz clock. It scans the rows 
 | gap | 1 | 8 |
 | column read | 10 | 10 |
 
+The first row starts eight clocks after `rst_n` is released, with the mode and window taken at the seventh. `sel` stays high through the gaps and the reset of its row and is low only during the column read. After the window's last row, or after a row that lies outside a newly taken window, the next row is `first_row`.
+
 The column read runs at the full clock in both modes. `colsel_n` falls at its first clock, `a1_strobe` is high on the fourth, `cb` on the sixth and `a2_strobe` on the eighth, and `colsel_n` rises on the tenth. The falling edge of each strobe is the sampling instant for your next stage, and no switch moves during the clock after it.
 
 | Port | Direction | Function |
