@@ -119,3 +119,8 @@ The core alone shows a fixed residual from follower coupling
 ------------------------------------------------------------
 
 The core bench gives a mean residual of about 0.69 mV at tt (0.48 mV to 1.0 mV over the corners), which the sigma row does not count. Between reads the equalized follower sources fall by tens of millivolts, and the followers' gate-source capacitance carries about 1.5 % of that into the hold nodes. ``hold_s``, sampled 17 clocks before ``hold_r``, follows it for longer. Across mismatch samples the residual follows the follower offset with a slope of 1.3 % to 1.7 %, and only 6 to 14 uV of its spread is left once that is removed. No change was made, since the spread stays far under its limit.
+
+Row window could be taken half changed
+--------------------------------------
+
+Each bit of ``first_row`` and ``last_row`` passes its own two-flop synchroniser. A window that changed at a clock edge could reach the synchronisers' outputs as a mix of old and new bits for one clock, and if that clock was the one where the sequencer takes the window, one row was scanned in a window that nobody set. Logic simulation cannot show a bit resolving late, so the bench never failed. The sequencer now takes a window only when the synchronised value is the same on two clocks running and otherwise keeps the old one for another row. The bench's reference model has the same rule, and a copy of the sequencer without it fails the bench.

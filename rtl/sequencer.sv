@@ -56,6 +56,8 @@ module sequencer (
     logic       last_clock;
     logic       fast_meta, fast_sync;
     logic [3:0] first_meta, first_sync, last_meta, last_sync;
+    logic [3:0] first_held, last_held;
+    logic       window_steady;
     logic [3:0] window_first, window_last;
     logic       running;
     logic       in_window;
@@ -83,6 +85,8 @@ module sequencer (
             first_sync <= 4'd0;
             last_meta  <= 4'd15;
             last_sync  <= 4'd15;
+            first_held <= 4'd0;
+            last_held  <= 4'd15;
         end else begin
             fast_meta  <= fast;
             fast_sync  <= fast_meta;
@@ -90,8 +94,15 @@ module sequencer (
             first_sync <= first_meta;
             last_meta  <= last_row;
             last_sync  <= last_meta;
+            first_held <= first_sync;
+            last_held  <= last_sync;
         end
     end
+
+    // Take a window only when it is the same on two clocks running.
+    // Each bit passes its own synchroniser, so a window that changes at a
+    // clock edge can show a mix of old and new bits for one clock.
+    assign window_steady = first_sync == first_held && last_sync == last_held;
 
     // Enable one step per clock in fast mode and one per eight clocks otherwise.
     // The pixel reset and the column read run at the full clock in both modes,
@@ -181,7 +192,7 @@ module sequencer (
             if (last_clock)
                 running <= 1'b1;
 
-            if (enter_last_clock) begin
+            if (enter_last_clock && window_steady) begin
                 window_first <= first_sync;
                 window_last  <= last_sync;
             end

@@ -54,6 +54,7 @@ module sequencer_tb;
     logic [3:0] window_first, window_last;
     logic       fast_meta, fast_sync;
     logic [3:0] first_meta, first_sync, last_meta, last_sync;
+    logic [3:0] first_held, last_held;
 
     // Expected outputs
     logic [15:0] expect_rst, expect_rd, expect_sel;
@@ -125,6 +126,8 @@ module sequencer_tb;
         first_sync    = 4'd0;
         last_meta     = 4'd15;
         last_sync     = 4'd15;
+        first_held    = 4'd0;
+        last_held     = 4'd15;
     endtask
 
     // Advance the model by one clock
@@ -132,11 +135,15 @@ module sequencer_tb;
         logic       taken_fast;
         logic [3:0] taken_first, taken_last;
         logic       take;
+        logic       steady;
 
-        // Shift the synchronisers
+        // Shift the synchronisers, and see whether the window held over two clocks
         taken_fast  = fast_sync;
         taken_first = first_sync;
         taken_last  = last_sync;
+        steady      = first_sync == first_held && last_sync == last_held;
+        first_held  = first_sync;
+        last_held   = last_sync;
         fast_sync   = fast_meta;
         first_sync  = first_meta;
         last_sync   = last_meta;
@@ -169,9 +176,11 @@ module sequencer_tb;
 
         // Take the mode and window at the last clock of a row
         if (take) begin
-            mode         = taken_fast;
-            window_first = taken_first;
-            window_last  = taken_last;
+            mode = taken_fast;
+            if (steady) begin
+                window_first = taken_first;
+                window_last  = taken_last;
+            end
         end
     endtask
 

@@ -109,7 +109,7 @@ The column read runs at the full clock in both modes. `colsel_n` falls at its fi
 |---|---|---|
 | clk, rst_n | in | 20 MHz clock and active-low asynchronous reset |
 | fast | in | Mode pin. It passes a two-flop synchroniser and takes effect at the last clock of a row. |
-| first_row, last_row | in | Row window, 4 bits each, synchronised and taken at the last clock of a row. The window may wrap past row 15. |
+| first_row, last_row | in | Row window, 4 bits each, synchronised and taken at the last clock of a row if it has held for two clocks, otherwise at the next row. The window may wrap past row 15. |
 | rst, rd, sel | out | Row lines, 16 bits each |
 | shs, shr, cb, colsel_n | out | Column switches |
 | sink_fast | out | The sink's fast leg. It is high in fast mode, and in both modes from the second clock of the gap before each reset until one clock after it, so the reset level does not depend on the mode. |
