@@ -53,6 +53,13 @@ Vsel13 sel13 0 0
 Vsel14 sel14 0 0
 Vsel15 sel15 0 0
 Vsink_fast sink_fast 0 {vdd}
+
+* Hold the selected pixel's floating diffusion near its level after a reset, where the column sits just
+* under its dark level. A released floating diffusion has no DC path, so the operating point would leave it
+* at the photodiode's leakage level near 0.06 V with the pixel follower off and the column at ground.
+* The hold is 1 TOhm made noiseless, whose pole at about 12 Hz lies far below the 100 kHz band edge.
+Vfloating_level floating_level 0 {vdd-0.6}
+Rfloating_hold pd0 floating_level 1e12 noisy=0
 Vshs shs 0 {vdd}
 Vshr shr 0 0
 Vcb cb 0 0
