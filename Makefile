@@ -13,6 +13,8 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/corners.mk
 include mk/crossings.mk
+include mk/model.mk
+include mk/datasheet.mk
 include mk/sequencer_bench.mk
 include mk/flow.mk
 
@@ -20,7 +22,7 @@ include mk/flow.mk
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 	@for tool in ngspice iverilog vvp $(MAGIC) openroad yosys klayout $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # Run the whole column at typical in both modes
