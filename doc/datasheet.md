@@ -1,0 +1,214 @@
+# Dulco column readout datasheet
+
+Dulco is a column readout IP for CMOS image sensors on SKY130. It reads one column of 3T pixels with crowbar double sampling and holds the column's fixed-pattern offset well under 1.5 mV sigma without any trim. A column draws about 1.2 uA in its low-power scan and about 6 uA when you read fast. It runs from 1.71 V to 1.89 V at 0 C to 70 C, and the `fast` pin of the sequencer selects the mode.
+
+## Design
+
+The pixel follower drives the column line, which a cascoded current sink loads. The column line is sampled onto two 2 pF MIM hold capacitors, first the signal (`shs`) and then, after the pixel reset, the reset level (`shr`). Two PMOS source followers read both capacitors onto the column's own bus pair, and the difference is A1. The crowbar switch then shorts the two capacitors, and a second read gives A2. Your next stage takes A1 - A2, in which the offsets of the column's own followers and switches cancel. The pixel follower's offset is common to both samples and cancels too. Pixel reset kTC does not cancel, because the two samples come from different resets.
+
+```
+ pd ──┤pixel x16├── col ──┬── column_sink ─── vbn, vcas ── column_bias (one for 128 columns)
+                          │                                      │ vbp
+                          └── readout_core                       │
+                               ├ sample_hold S ─ hold_s ─┬─ output_follower S ── bus_s ── bus_load
+                               │                crowbar  │
+                               └ sample_hold R ─ hold_r ─┴─ output_follower R ── bus_r ── bus_load
+ sequencer ── kit buffers ── rst[15:0] rd[15:0] sel[15:0] shs shr cb colsel_n sink_fast
+```
+
+In low-power mode the sink draws 0.4 uA, and `sink_fast` switches a second leg of 4.0 uA in for fast mode and for every pixel reset. Each bus line has a 5 uA PMOS load that conducts only while its column is read. One bias block serves 128 columns from a 1 uA reference current. The sequencer is synchronous logic that runs from a 20 MHz clock.
+
+The readout core holds both hold branches, the crowbar switch, both output followers and an equalizer between the follower sources. It is drawn in Magic from the kit's device generators and is 20 um wide and 226.4 um tall, so it fits the pitch of two 10 um pixel columns read at the top and the bottom of the array. Each hold capacitor is four 0.5 pF units, placed ABBA BAAB in one column so that both branches share a centroid. The picture lies on its side, with the top of the core at its left end.
+
+![Readout core layout](readout_core_layout.png)
+
+## Pins
+
+You connect the column through the ports of `cells/column.spice`. In the benches this cell also carries the lumped load of the other 127 columns on every shared line.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | Analog supply of the pixels, sink, readout core and bus loads, 1.71 V to 1.89 V |
+| vdd_bias | supply | Supply of the shared bias block |
+| vdd_logic | supply | Supply of the kit buffers on the column control lines and row lines |
+| vss | ground | Common ground |
+| ibn | in | Bias reference current of 1 uA, one for 128 columns |
+| pd0 to pd15 | analog | Floating diffusions of the 16 pixels, where the photodiodes connect |
+| rst_line0 to rst_line15 | in | Pixel reset lines from the row drivers (sky130_fd_sc_hd__buf_4) |
+| rd_line0 to rd_line15 | in | Reset drain lines from the row drivers |
+| sel_line0 to sel_line15 | in | Row select lines from the row drivers |
+| shs, shr, cb, colsel_n, sink_fast | in | Sequencer outputs, buffered inside the column by sky130_fd_sc_hd__buf_8 onto lines that all 128 columns share |
+| bus_s, bus_r | out | Bus pair to your next stage. Each line is specified with 0.5 pF of bus wiring and 0.2 pF of next-stage input. |
+
+The sequencer in `rtl/sequencer.sv` drives the column and the row drivers.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 20 MHz clock |
+| rst_n | in | 1 | Active-low asynchronous reset. Reset leaves every row deselected, every `rd` high and every switch open. |
+| fast | in | 1 | Mode pin, high for fast mode. It passes a two-flop synchroniser and takes effect at the last clock of a row. |
+| first_row, last_row | in | 4 each | Row window, synchronised and taken at the last clock of a row. The window may wrap past row 15. |
+| rst, rd, sel | out | 16 each | Row lines, one bit a row |
+| shs, shr | out | 1 each | Signal and reset sample switches |
+| cb | out | 1 | Crowbar switch |
+| colsel_n | out | 1 | Column select, low while the column is read |
+| sink_fast | out | 1 | Fast leg of the sink. It is high in fast mode, and in both modes from the second clock of the gap before each reset until one clock after it. |
+| fast_row | out | 1 | Mode of the current row |
+| a1_strobe, a2_strobe | out | 1 each | Sampling strobes for your next stage |
+
+## Operation
+
+The sequencer scans the rows of its window in a rolling shutter. Each row is selected, its signal is sampled with `shs`, the pixel is reset, its reset level is sampled with `shr`, and the row is deselected. The column is then read. Low-power mode stretches each sample phase and gap eightfold with a clock enable. The pixel reset and the column read keep their length in both modes, so the reset level does not depend on the mode and the bus loads conduct for the same short read.
+
+| Phase | Fast clocks | Low-power clocks |
+|---|---|---|
+| `sel` with `shs` | 11 | 88 |
+| gap | 1 | 8 |
+| `rst`, with `rd` low for its first two clocks | 4 | 4 |
+| gap | 1 | 8 |
+| `sel` with `shr` | 11 | 88 |
+| gap | 1 | 8 |
+| column read | 10 | 10 |
+| row cycle | 39 clocks, 1.95 us | 214 clocks, 10.7 us |
+
+Holding `rd` low for the first two clocks of the reset flushes the floating diffusion to near ground, so every soft reset that follows starts from the same level whatever the pixel held before.
+
+| Clock of the column read | Event |
+|---|---|
+| 1 | `colsel_n` falls and the bus loads start to conduct |
+| 4 | `a1_strobe` is high, and its falling edge is the A1 sampling instant |
+| 6 | `cb` is high and shorts the hold capacitors |
+| 8 | `a2_strobe` is high, and its falling edge is the A2 sampling instant |
+| 10 | `colsel_n` rises |
+
+You sample A1 and A2 as V(bus_r) - V(bus_s) at the falling edges of `a1_strobe` and `a2_strobe`. No switch moves during the clock after either edge. A1 - A2 grows with light.
+
+### Frame time
+
+The sequencer adds no clock between rows, also where it wraps from the last row of the window to the first. The frame time is therefore the number of rows times the row cycle. The sequencer in this release addresses 16 rows, and a taller array needs a wider row counter. The lines for 480 and 1080 rows show what the same row cycle gives for such an array.
+
+| Rows | Fast frame time | Fast frame rate | Low-power frame time | Low-power frame rate |
+|---|---|---|---|---|
+| 16 | 31.2 us | 32 050 frames/s | 171.2 us | 5 840 frames/s |
+| 480 | 936 us | 1 068 frames/s | 5.136 ms | 195 frames/s |
+| 1080 | 2.106 ms | 475 frames/s | 11.556 ms | 86.5 frames/s |
+
+Because the window is a synchronised input, you can also read a region of interest in fast mode by narrowing `first_row` and `last_row`. The frame time is then the window's rows times 1.95 us.
+
+## Electrical characteristics
+
+Every figure in the tables and plots of this section comes from the whole sign-off run of commit 808e9d9, made by `.ci/run` on a clean clone. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring. The other blocks were simulated from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. Such a figure is marked "extracted core". The core alone was simulated wholly from its extracted layout, which is marked "extracted". No figure below comes from a model.
+
+Min and max are the least and the greatest figure of the three corners, and typ is the figure at tt. A row that the sign-off runs at tt alone shows only its typ.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.71 V | 0 C | high |
+| ff_hot | fast | 1.89 V | 70 C | low |
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain at the output, fast mode | 9.47 (ss_cold) | 10.82 | 12.59 (ff_hot) | uV/e- | none | 808e9d9, extracted core |
+| Conversion gain at the output, low-power mode | | 11.09 | | uV/e- | none | 808e9d9, extracted core |
+| Transfer error, whole column in both modes | | 0.72 | | % | at most 2 | 808e9d9, extracted core |
+| Transfer error, fast mode | 0.63 (ss_cold) | 0.65 | 0.71 (ff_hot) | % | at most 2 | 808e9d9, extracted core |
+| Linear differential output range | 376 (ss_cold) | 494 | 622 (ff_hot) | mV | at least 200, stretch 300 | 808e9d9, extracted core |
+| Linearity error over the first 200 mV | 0.42 (ss_cold) | 0.44 | 0.59 (ff_hot) | % | at most 2 | 808e9d9, extracted core |
+| Dark column level | 0.466 (ss_cold) | 0.617 | 0.780 (ff_hot) | V | none | 808e9d9, extracted core |
+| Residual offset of A1 - A2, fast mode, sigma of 30 samples | 0.066 (ss_cold) | 0.086 | 0.090 (ff_hot) | mV | at most 1.5 | 808e9d9, extracted core |
+| Residual offset of A1 - A2, low-power mode, sigma of 30 samples | 0.062 (ss_cold) | 0.14 | 0.19 (ff_hot) | mV | at most 1.5 | 808e9d9, extracted core |
+| Raw A1 offset, fast mode, sigma of 30 samples | 3.12 (ff_hot) | 3.16 | 3.16 (tt) | mV | none | 808e9d9, extracted core |
+| Raw A1 offset, low-power mode, sigma of 30 samples | 3.09 (ff_hot) | 3.11 | 3.13 (ss_cold) | mV | none | 808e9d9, extracted core |
+| Residual offset of the core alone, sigma of 30 samples | 0.035 (ss_cold) | 0.040 | 0.047 (ff_hot) | mV | at most 1.5 | 808e9d9, extracted |
+| Row cycle, low-power mode | 10.7 | 10.7 | 10.7 | us | at most 16 | 808e9d9, extracted core |
+| Largest distance of a low-power sample from its settled value | 0.056 (ss_cold) | 0.061 | 0.19 (ff_hot) | mV | at most 1 | 808e9d9, extracted core |
+| Row cycle, fast mode | 1.95 | 1.95 | 1.95 | us | at most 2 | 808e9d9, extracted core |
+| Largest distance of a fast sample from its settled value | 0.083 (tt) | 0.083 | 0.16 (ff_hot) | mV | at most 1 | 808e9d9, extracted core |
+| Supply current per column, low-power mode | 1.20 (ss_cold) | 1.22 | 1.26 (ff_hot) | uA | at most 2 at tt, stretch 1 | 808e9d9, extracted core |
+| Supply current per column, fast mode | 5.86 (ss_cold) | 6.06 | 6.31 (ff_hot) | uA | at most 10 at tt | 808e9d9, extracted core |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | | 170 | | uV rms | at most 200 | 808e9d9, extracted core |
+| Model conversion gain against the transistors (model_gain) | | | | % | within 2 | not built in this run |
+
+The row cycle is a count of clocks, so it is the same at every corner. What the corners change is how close each held sample lies to its settled value, which is the same pixel charge sampled with a phase ten times longer. The supply current counts the analog supply of the column with its two bus loads and one 128th of the shared bias, averaged over whole rows. Its limit holds at typical, and the figures at the other two corners are printed only. The low-power current misses the stretch target of 1 uA.
+
+The column's behaviour across rows and modes is held to rows of the project's own. These ran at tt, except the idle bus load and the `vbp` rows, which ran at every corner.
+
+| Parameter | Figure | Limit | Source |
+|---|---|---|---|
+| Dark row after a bright row against a steady dark row, worst of both modes | 0.71 mV | at most 1 mV | 808e9d9, extracted core |
+| First zero-charge row after a mode change, worst of both directions | 0.40 mV | at most 1 mV | 808e9d9, extracted core |
+| Changes of `fast_row` inside a row | 0 | 0 | 808e9d9, extracted core |
+| Bus load current between reads, worst corner (ff_hot) | 0.0035 uA | at most 0.01 uA | 808e9d9, extracted core |
+| `vbp` at the A2 strobe against its level between reads, worst corner (ss_cold) | 18.6 mV | at most 1 mV, missed | 808e9d9, extracted core |
+| Core DRC and LVS | no violation, 18 devices and 8 ports match | clean, match | 808e9d9, layout |
+
+The sequencer's logic rows are being built and did not run.
+
+| Row | Limit | Source |
+|---|---|---|
+| Sequencer bench and reset test failures (sequencer_bench) | 0 | not built in this run |
+| Sequencer setup slack at slow and fast with 5 % derate (sequencer_setup_slack) | at least 0 ns | not built in this run |
+| Sequencer hold slack at slow and fast with 5 % derate (sequencer_hold_slack) | at least 0 ns | not built in this run |
+| Sequencer route violations (sequencer_route) | 0 | not built in this run |
+
+### Transfer
+
+A1 - A2 follows the photo-charge on a straight line in both modes. At tt the gain in low-power mode is 2.5 % higher than in fast mode. Part of that difference already lies in the gain from the floating diffusion to the hold node, which the settling bench gives as 0.868 in low-power mode and 0.857 in fast mode, where the pixel follower runs at 0.4 uA and 4.4 uA.
+
+![A1 - A2 against photo-charge at tt](datasheet_transfer.png)
+
+### Settling
+
+The plot shows the hold nodes of one full-scale fast row from the settling bench. The signal sample falls by about 0.41 V and lies within 1 mV of its level at the sampling instant for the last 200 ns before `shs` opens.
+
+![Hold nodes of a full-scale fast row at tt](datasheet_settling.png)
+
+### Offset
+
+The plot shows the residual offset of each of the 30 mismatch samples at each corner. The specification's row judges the sigma. The mean is a systematic offset, and in low-power mode at ff_hot it reaches 1.47 mV, because the signal sample integrates the photodiode's dark current over the 10.7 us row while the reset sample does not.
+
+![Residual offset histogram](datasheet_offset.png)
+
+### Noise
+
+The noise is an estimate, because ngspice has no periodic noise analysis. Each stage's noise comes from a .noise run of the circuit as it stands in that phase, integrated from 100 kHz. For the sampling and crowbar phases this gives the sampled kT/C of the hold capacitors. Each stage is counted as often as the readout samples it, for example the output followers in both reads. Pixel reset kTC is left out. The output followers carry most of the noise. A run of `make corners` on commit 8373236, on the schematic before the core was drawn, estimated 156 uV at ss_cold and 192 uV at ff_hot.
+
+![Readout noise breakdown at tt](datasheet_noise.png)
+
+### Logic supply
+
+No bench prints the current of `vdd_logic`, so the logic supply's share of the current is not measured in this run. That supply feeds the kit buffers on the row lines and on the column control lines, and the current figures above leave it out. The sequencer itself runs in Icarus during the benches, so its flip-flops draw no simulated current.
+
+## Crossings
+
+The sign-off corners pair slow transistors with low supply and cold, and fast ones with high supply and hot. The other combinations that the specification's ranges allow were run with `make -j4 crossings`, outside CI, on commit 8373236. That run simulated the schematic with estimated wire loads and the array load, before the core was drawn, and it integrated with the trapezoidal method, which the sign-off has since replaced with Gear's method. It ran the linearity bench and the offset bench without mismatch at ten crossings. The settling bench was not run at any crossing. The full table is in `doc/crossings.rst`.
+
+| Figure | Worst crossing | Figure there | Limit |
+|---|---|---|---|
+| Linear range | fs, 1.71 V, 0 C | 359 mV | at least 200 mV |
+| Linearity error | fs, 1.71 V, 0 C | 0.47 % | at most 2 % |
+| Dark column level | fs, 1.71 V, 0 C | 0.445 V | none |
+| Zero-signal output, fast mode | fs, 1.71 V, 70 C | 0.64 mV | none |
+| Zero-signal output, low-power mode | ff, 1.71 V, 70 C | 1.55 mV | printed against 1.5 mV, missed |
+
+The zero-signal output is a systematic offset, not the sigma that the offset row judges. At 70 C in low-power mode it is 1.30 mV to 1.55 mV, from the dark current that the signal sample integrates over the row.
+
+## Open items
+
+The following items stand open in `signoff/pending`. No release is cut while a binding row is open.
+
+| Item | State |
+|---|---|
+| `vbp` settled at the A2 strobe (bus_bias_settled) | Missed. The shared `vbp` line lies 12.5 mV (tt) to 18.6 mV (ss_cold) from its level between reads at the A2 strobe, so the bus loads do not run at their nominal current through the read. |
+| Python model and its gain row (model_gain) | Not built in this run |
+| Sequencer bench (sequencer_bench) | Not built in this run |
+| Sequencer flow and its slack and route rows | Not built in this run |
+| Planted faults in the model and in the sequencer | Not planted yet |
+| History of a row saturated in every column | About 4 mV at tt in its next frame, from an offset bench on the schematic. No row holds this case yet. |
+| First fast read after low-power mode at ff_hot | 1.55 mV from a steady fast read (make corners, schematic), from dark current over the longer low-power row. The row mode_change_first_row holds tt only. |
+| Zero-signal output in low-power mode at 70 C | 1.30 mV to 1.55 mV (make crossings, schematic), from dark current over the 10.7 us row |
+
+## Plots
+
+You redraw the four plots from any whole sign-off run with `make datasheet-plots DATASHEET_RUN=folder`, where the folder holds the run's `dulco` and `readout_core` results (by default `build/signoff`). The script names the run after the commit whose files equal every source input that the run recorded, and it stops without drawing if an input is missing or cannot be read. For a run that lies outside a git clone, you give the name yourself with `python3 doc/plot_datasheet.py folder --name NAME`.
