@@ -14,6 +14,7 @@ CLOCK = 50e-9
 STEP = 5e-9
 FAST_CLOCKS, LOW_POWER_CLOCKS, READ_CLOCKS = 39, 214, 10
 BIAS = 16e-6
+LOGIC = 64e-6
 BASE = {True: 2.4e-6, False: 0.4e-6}
 READ_CURRENT = 10e-6
 LOADS = 10e-6
@@ -34,11 +35,12 @@ def supply_run(modes, idle=None, vbp_step=None):
     end = start + sum(lengths) + 4 * CLOCK
     time = np.arange(0, end + STEP / 2, STEP)
     names = [f"sel{k}" for k in range(16)] + [f"rst{k}" for k in range(16)]
-    names += ["fast_row", "a1_strobe", "a2_strobe", "colsel_n", "i_analog", "i_bias", "vbp", "i_load"]
+    names += ["fast_row", "a1_strobe", "a2_strobe", "colsel_n", "i_analog", "i_bias", "i_logic", "vbp", "i_load"]
     columns = {name: np.zeros_like(time) for name in names}
     columns["colsel_n"][:] = VDD
     columns["vbp"][:] = 0.54
     columns["i_bias"][:] = BIAS
+    columns["i_logic"][:] = LOGIC
     columns["fast_row"][:] = VDD if rows[0] else 0.0
 
     def span(first, last):
@@ -70,7 +72,7 @@ def supply_run(modes, idle=None, vbp_step=None):
         begin += length
 
     # Integrate the currents as the deck does
-    for current, charge in (("i_analog", "q_analog"), ("i_bias", "q_bias"), ("i_load", "q_load")):
+    for current, charge in (("i_analog", "q_analog"), ("i_bias", "q_bias"), ("i_logic", "q_logic"), ("i_load", "q_load")):
         steps = np.diff(time) * (columns[current][1:] + columns[current][:-1]) / 2
         columns[charge] = np.concatenate(([0.0], np.cumsum(steps)))
     return time, columns
@@ -97,6 +99,10 @@ def test_current_averages_whole_rows(tmp_path):
     assert values["lp_ua"] == pytest.approx(expected(False), rel=2e-3)
     assert values["fast_rows"] == 4 and values["lp_rows"] == 2
     assert values["fast_bias_ua"] == pytest.approx(BIAS * 1e6)
+    assert values["lp_logic_ua"] == pytest.approx(LOGIC / post.SHARE * 1e6, rel=2e-3)
+    share = LOGIC / post.SHARE * 1e6 / (LOGIC / post.SHARE * 1e6 + expected(False))
+    assert values["lp_logic_share_pct"] == pytest.approx(100 * share, rel=2e-3)
+    assert values["lp_ua"] == pytest.approx(expected(False), rel=2e-3)
 
 
 def test_current_fails_on_a_run_cut_short(tmp_path, capsys):
@@ -132,6 +138,15 @@ def test_bias_step_takes_the_worse_mode_in_both_orders(tmp_path):
         assert values["vbp_step_mv"] == pytest.approx(6.0, rel=1e-3)
         assert values["vbp_settled_mv"] == pytest.approx(3.0, rel=1e-3)
         assert values["vbp_peak_mv"] == pytest.approx(6.0, rel=1e-3)
+
+
+def test_current_refuses_a_missing_logic_charge(tmp_path):
+    print("leaving the logic supply's charge out of an ideal scan")
+    time, columns = supply_run("FFFFFLLLL")
+    del columns["q_logic"]
+    write((time, columns), tmp_path / "waves.txt")
+    with pytest.raises(WaveError, match="no vector q_logic"):
+        post.current(tmp_path, VDD)
 
 
 def test_current_refuses_a_missing_vector(tmp_path):

@@ -539,7 +539,8 @@ def _idle_load(waves, vdd, start, end):
 def current(folder, vdd):
     """Supply current per column in each mode, the vbp disturbance at the reads and the bus loads' current between them.
 
-    The analog supply feeds the column and the lumped 127 others, and the bias is shared by all 128."""
+    The analog supply feeds the column and the lumped 127 others, and the bias is shared by all 128. The logic
+    supply's share, also taken over 128 columns, is printed beside the analog figure and not added to it."""
     waves = Waves.read(folder / "waves.txt")
     add_codes(waves, vdd)
     values, worst = {}, {"vbp_step_mv": [], "vbp_settled_mv": [], "vbp_peak_mv": [], "idle_load_ua": []}
@@ -552,6 +553,11 @@ def current(folder, vdd):
         values[f"{name}_array_ua"] = analog * 1e6
         values[f"{name}_bias_ua"] = bias * 1e6
         values[f"{name}_rows"] = CURRENT_ROWS[name]
+
+        # Print the logic supply apart, the kit buffers on the row lines and the shared column control lines
+        logic = _mean(waves, "q_logic", start, end) / SHARE
+        values[f"{name}_logic_ua"] = logic * 1e6
+        values[f"{name}_logic_share_pct"] = 100 * logic / (logic + (analog + bias) / SHARE)
 
         # Take the bias disturbance at each read and the bus load current between reads
         step, settled, peak = _bias_disturbance(waves, _reads_inside(waves, vdd, start, end))
