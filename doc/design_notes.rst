@@ -128,6 +128,6 @@ Each bit of ``first_row`` and ``last_row`` passes its own two-flop synchroniser.
 Readout noise was taken with the column at ground
 -------------------------------------------------
 
-The noise bench sets every control line at a DC level, and no pixel is reset in a DC operating point. The selected floating diffusion therefore sat at the photodiode's leakage level, about 0.06 V, with the pixel follower off and the column line and ``hold_s`` at ground. The 170 uV that the bench gave did not come from a working column. The bench now holds that floating diffusion near its reset level (vdd - 0.6 V, the column just under its dark level) through 1 TOhm made noiseless, and gives 260 uV at tt against the limit of 200 uV. The sample stage rose from 39 uV to 144 uV: the shared bias (the input, copy and vbn diodes, about 113 uV together), the sink's fast leg (66 uV) and the pixel follower (46 uV) lead it. The follower stage stays at 107 uV.
+The noise bench sets every control line at a DC level, and no pixel is reset in a DC operating point. The selected floating diffusion therefore sat at the photodiode's leakage level, about 0.06 V, with the pixel follower off and the column line and ``hold_s`` at ground. The 170 uV that the bench gave did not come from a working column. The bench now holds that floating diffusion near its reset level (vdd - 0.6 V, the column just under its dark level) through 1 TOhm made noiseless, and gives 260 uV at tt against the limit of 200 uV. The sample stage rose from 39 uV to 144 uV. The shared bias (the input, copy and vbn diodes, about 113 uV together), the sink's fast leg (66 uV) and the pixel follower (46 uV) lead it. The follower stage stays at 107 uV.
 
-Two trials were run on copies of the bench at tt, and neither is in the design. With 29 pF of MIM from ``vbn`` to vss the bias share fell to about 62 uV, the sample stage to 110 uV and the total to 224 uV. With the sink mirror and its diode also at L 2 instead of 0.5, the sample stage gave 93 uV and the total 208 uV. Reaching the limit with margin needs the follower stage lower as well, which is not done yet, so the row is on the list of open items.
+Two trials were run on copies of the bench at tt, and neither is in the design. With 29 pF of MIM from ``vbn`` to vss the bias share fell to about 62 uV, the sample stage to 110 uV and the total to 224 uV. With the sink mirror and its diode also at L 2 instead of 0.5, the sample stage gave 93 uV and the total 208 uV. A third trial also doubled each follower's source capacitor to 1 pF in the extracted netlist. The follower stage moved only from 107 uV to 104 uV, since its noise is not limited by the source node, and the total was 205 uV. Reaching the limit with margin needs a lower-noise follower stage as well as a quieter sink and bias, which is not done yet, so the row is on the list of open items.

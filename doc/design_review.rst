@@ -132,7 +132,7 @@ Review of the first build
      - The noise estimate had 3 % margin, with 46 % of the follower stage's noise power in the bus loads.
      - serious
      - Longer, lower-gm load units at 5 uA.
-     - noise bench, ``load_share_pct`` printed beside the figure.
+     - noise bench, ``load_share_pct`` printed beside the figure. The readout noise row is missed at 260 uV since the bench works at the column's reset level, and is on the list of open items.
    * - R20
      - With one row's ``a2_strobe`` deleted, A2 was taken from the next row.
      - serious

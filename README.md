@@ -18,7 +18,7 @@ Every line that the array shares carries the other 127 columns in the benches: t
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 808e9d9, which ran `signoff run` on both configurations. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring, and the other blocks from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. signoff calls such a run "schematic", since part of it is, so each figure of the column is marked "extracted core". The row of the core alone is fully extracted. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+Every figure below comes from `.ci/run` on a clean clone of commit 5d36fb5, which ran `signoff run` on both configurations. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring, and the other blocks from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. signoff calls such a run "schematic", since part of it is, so each figure of the column is marked "extracted core". The row of the core alone is fully extracted. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
 
 | Row | Limit | tt | Worst corner | Margin | Status |
 |---|---|---|---|---|---|
@@ -36,19 +36,20 @@ Every figure below comes from `.ci/run` on a clean clone of commit 808e9d9, whic
 | Supply current per column, low-power mode | at most 2 uA | 1.22 uA | tt only | 0.78 uA | met, extracted core |
 | Supply current per column, fast mode | at most 10 uA | 6.06 uA | tt only | 3.94 uA | met, extracted core |
 | Supply current, low-power mode, stretch | at most 1 uA | 1.22 uA | tt only | | missed |
-| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 170 uV | tt only | 30 uV | met, extracted core |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 260 uV | tt only | | missed, open |
 | Reset history after a bright read, both modes (project row) | at most 1 mV | 0.71 mV | tt only | 0.29 mV | met, extracted core |
 | First row after a mode change, both directions (project row) | at most 1 mV | 0.40 mV | tt only | 0.60 mV | met, extracted core |
 | Changes of fast_row inside a row (project row) | 0 | 0 | tt only | | met |
 | Bus load current between reads (project row) | at most 0.01 uA | 0.00002 uA | 0.0035 uA at ff_hot | 0.0065 uA | met, extracted core |
 | vbp at the A2 strobe against its level between reads (project row) | at most 1 mV | 12.5 mV | 18.6 mV at ss_cold | | missed, open |
 | Core DRC (KLayout and Magic) and LVS | clean, match | clean, 18 devices and 8 ports match | | | met |
-| Model conversion gain | within 2 % | | | | not built |
-| Sequencer bench failures | 0 | | | | not built |
-| Sequencer setup and hold slack | at least 0 ns | | | | not built |
-| Sequencer route violations | 0 | | | | not built |
+| Model conversion gain against the transistor column (model_gain) | within 2 % | 0.22 % | 0.22 % at tt | 1.78 % | met, model against extracted core |
+| Sequencer bench and reset test failures | 0 | 0 | no corner | | met, RTL in Icarus |
+| Sequencer setup slack, slow and fast with 5 % derate | at least 0 ns | 37.05 ns | worst of both | 37.05 ns | met, routed layout |
+| Sequencer hold slack, slow and fast with 5 % derate | at least 0 ns | 0.21 ns | worst of both | 0.21 ns | met, routed layout |
+| Sequencer route violations | 0 | 0 | no corner | | met, routed layout |
 
-The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not move with the corner, and the samples' distance from their settled values is the figure that the corners change. The same run printed the fast-mode current at the other corners (5.86 uA at ss_cold, 6.31 uA at ff_hot) and the low-power current (1.20 uA and 1.26 uA), which gate nothing. Both planted faults were caught: the unwired hold unit failed the core's LVS and the uncut bus load failed the idle-load row. The whole column at the outer corners and the crossings are recorded in `doc/corners.rst` and `doc/crossings.rst`, from runs made before the core was drawn. Every open item, with its reason, is listed in `signoff/pending`.
+The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not move with the corner, and the samples' distance from their settled values is the figure that the corners change. The same run printed the fast-mode current at the other corners (5.86 uA at ss_cold, 6.31 uA at ff_hot) and the low-power current (1.20 uA and 1.26 uA), which gate nothing. All four planted faults were caught: the unwired hold unit failed the core's LVS, the uncut bus load failed the idle-load row, the swapped pixel wire load failed the model's gain row, and the crowbar one clock early failed the sequencer bench. The logic supply, printed apart, is 2.3 % of the column's current in low-power mode and 2.4 % in fast mode at tt. The noise figure is higher than in earlier runs because the noise bench now holds the selected floating diffusion at its reset level. Before, its operating point left the column at ground, as the design notes describe. The whole column at the outer corners and the crossings are recorded in `doc/corners.rst` and `doc/crossings.rst`, from runs made before the core was drawn. Every open item, with its reason, is listed in `signoff/pending`.
 
 ## Blocks
 
@@ -130,9 +131,13 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 Two longer runs are make targets outside CI. `make -j2 corners` runs the whole column in both modes and the noise estimate at ss_cold and ff_hot, and `make -j4 crossings` runs the linearity and offset benches at the crossings of process, supply and temperature. The settling bench is left out there, at 20 CPU minutes a run, and you can run it at one crossing with `make build/crossings/settling.ss_1v71_0c.txt`. Their last results are recorded in `doc/corners.rst` and `doc/crossings.rst`.
 
+Three more make targets serve the design work. `make model-records` builds the column model at each corner and writes its long records (linearity over many charges, noise against hold capacitance, offset over many columns) into `build/model/`, described in `doc/model.rst`. `make flow` reads the figures of the sequencer's last flow run, and `make datasheet-plots DATASHEET_RUN=folder` redraws the datasheet's plots from a whole sign-off run.
+
+The datasheet, `doc/datasheet.md`, gives the pins, the timing, the electrical characteristics over the corners and the frame time for your array.
+
 ## CPU budget
 
-A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit 808e9d9 on a clean clone with 8 cores, took 28 minutes 11 seconds and 180.8 CPU minutes, which is about 90 minutes on 2 cores. Of that, the core's own offset row takes about 8.5 CPU minutes, 90 samples of about 5.6 CPU seconds each, as measured while designing.
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit 5d36fb5 on a clean clone with 8 cores, took 35 minutes 17 seconds and 213.3 CPU minutes, which is about 107 minutes on 2 cores and a little over the budget. The sequencer's flow runs on two cores inside `make` and takes about 2 CPU minutes, the model bench about 1.6 at its three corners, and the four faults about 6. Of that, the core's own offset row takes about 8.5 CPU minutes, 90 samples of about 5.6 CPU seconds each, as measured while designing.
 
 ## Files
 
@@ -140,10 +145,12 @@ A machine of this kind may have only 2 cores, and CI must end within 120 minutes
 |---|---|
 | `cells/` | Block subcircuits, the row driver, the array load and the column top level |
 | `rtl/` | Sequencer and its co-simulation wrapper |
+| `tb/` | Self-checking bench and reset test of the sequencer |
+| `flow/` | Stock OpenROAD flow of the sequencer on sky130hd |
 | `benches/` | ngspice benches, one for each bench named in the specification's rows |
-| `python/dulco/` | Measurement code that the benches run after each simulation |
+| `python/dulco/` | Measurement code that the benches run after each simulation, the column model and its bench, and the reader of the flow's reports |
 | `tests/` | Tests of the measurement code, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `layout/` | Magic script of the readout core and the script that draws its picture |
 | `crossings/`, `mk/` | Configuration of the crossing runs, and the make targets |
-| `doc/` | Design review table, design notes and the recorded corner and crossing runs |
+| `doc/` | Datasheet with its plots and their script, the model's description and records, the design review table, design notes and the recorded corner and crossing runs |

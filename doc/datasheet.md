@@ -47,7 +47,7 @@ The sequencer in `rtl/sequencer.sv` drives the column and the row drivers.
 | clk | in | 1 | 20 MHz clock |
 | rst_n | in | 1 | Active-low asynchronous reset. Reset leaves every row deselected, every `rd` high and every switch open. |
 | fast | in | 1 | Mode pin, high for fast mode. It passes a two-flop synchroniser and takes effect at the last clock of a row. |
-| first_row, last_row | in | 4 each | Row window, synchronised and taken at the last clock of a row. The window may wrap past row 15. |
+| first_row, last_row | in | 4 each | Row window, synchronised and taken at the last clock of a row if it has held for two clocks, otherwise at the next row. The window may wrap past row 15. |
 | rst, rd, sel | out | 16 each | Row lines, one bit a row |
 | shs, shr | out | 1 each | Signal and reset sample switches |
 | cb | out | 1 | Crowbar switch |
@@ -97,7 +97,7 @@ Because the window is a synchronised input, you can also read a region of intere
 
 ## Electrical characteristics
 
-Every figure in the tables and plots of this section comes from the whole sign-off run of commit 808e9d9, made by `.ci/run` on a clean clone. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring. The other blocks were simulated from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. Such a figure is marked "extracted core". The core alone was simulated wholly from its extracted layout, which is marked "extracted". No figure below comes from a model.
+Every figure in the tables and plots of this section comes from the whole sign-off run of commit 5d36fb5, made by `.ci/run` on a clean clone. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring. The other blocks were simulated from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. Such a figure is marked "extracted core". The core alone was simulated wholly from its extracted layout, which is marked "extracted". The model rows are marked "model", and the sequencer's rows name the RTL or the routed layout.
 
 Min and max are the least and the greatest figure of the three corners, and typ is the figure at tt. A row that the sign-off runs at tt alone shows only its typ.
 
@@ -109,26 +109,29 @@ Min and max are the least and the greatest figure of the three corners, and typ 
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain at the output, fast mode | 9.47 (ss_cold) | 10.82 | 12.59 (ff_hot) | uV/e- | none | 808e9d9, extracted core |
-| Conversion gain at the output, low-power mode | | 11.09 | | uV/e- | none | 808e9d9, extracted core |
-| Transfer error, whole column in both modes | | 0.72 | | % | at most 2 | 808e9d9, extracted core |
-| Transfer error, fast mode | 0.63 (ss_cold) | 0.65 | 0.71 (ff_hot) | % | at most 2 | 808e9d9, extracted core |
-| Linear differential output range | 376 (ss_cold) | 494 | 622 (ff_hot) | mV | at least 200, stretch 300 | 808e9d9, extracted core |
-| Linearity error over the first 200 mV | 0.42 (ss_cold) | 0.44 | 0.59 (ff_hot) | % | at most 2 | 808e9d9, extracted core |
-| Dark column level | 0.466 (ss_cold) | 0.617 | 0.780 (ff_hot) | V | none | 808e9d9, extracted core |
-| Residual offset of A1 - A2, fast mode, sigma of 30 samples | 0.066 (ss_cold) | 0.086 | 0.090 (ff_hot) | mV | at most 1.5 | 808e9d9, extracted core |
-| Residual offset of A1 - A2, low-power mode, sigma of 30 samples | 0.062 (ss_cold) | 0.14 | 0.19 (ff_hot) | mV | at most 1.5 | 808e9d9, extracted core |
-| Raw A1 offset, fast mode, sigma of 30 samples | 3.12 (ff_hot) | 3.16 | 3.16 (tt) | mV | none | 808e9d9, extracted core |
-| Raw A1 offset, low-power mode, sigma of 30 samples | 3.09 (ff_hot) | 3.11 | 3.13 (ss_cold) | mV | none | 808e9d9, extracted core |
-| Residual offset of the core alone, sigma of 30 samples | 0.035 (ss_cold) | 0.040 | 0.047 (ff_hot) | mV | at most 1.5 | 808e9d9, extracted |
-| Row cycle, low-power mode | 10.7 | 10.7 | 10.7 | us | at most 16 | 808e9d9, extracted core |
-| Largest distance of a low-power sample from its settled value | 0.056 (ss_cold) | 0.061 | 0.19 (ff_hot) | mV | at most 1 | 808e9d9, extracted core |
-| Row cycle, fast mode | 1.95 | 1.95 | 1.95 | us | at most 2 | 808e9d9, extracted core |
-| Largest distance of a fast sample from its settled value | 0.083 (tt) | 0.083 | 0.16 (ff_hot) | mV | at most 1 | 808e9d9, extracted core |
-| Supply current per column, low-power mode | 1.20 (ss_cold) | 1.22 | 1.26 (ff_hot) | uA | at most 2 at tt, stretch 1 | 808e9d9, extracted core |
-| Supply current per column, fast mode | 5.86 (ss_cold) | 6.06 | 6.31 (ff_hot) | uA | at most 10 at tt | 808e9d9, extracted core |
-| Readout noise, fast mode, estimate from .noise and sampled kT/C | | 170 | | uV rms | at most 200 | 808e9d9, extracted core |
-| Model conversion gain against the transistors (model_gain) | | | | % | within 2 | not built in this run |
+| Conversion gain at the output, fast mode | 9.47 (ss_cold) | 10.82 | 12.59 (ff_hot) | uV/e- | none | 5d36fb5, extracted core |
+| Conversion gain at the output, low-power mode | | 11.09 | | uV/e- | none | 5d36fb5, extracted core |
+| Transfer error, whole column in both modes | | 0.72 | | % | at most 2 | 5d36fb5, extracted core |
+| Transfer error, fast mode | 0.63 (ss_cold) | 0.65 | 0.71 (ff_hot) | % | at most 2 | 5d36fb5, extracted core |
+| Linear differential output range | 376 (ss_cold) | 494 | 622 (ff_hot) | mV | at least 200, stretch 300 | 5d36fb5, extracted core |
+| Linearity error over the first 200 mV | 0.42 (ss_cold) | 0.44 | 0.59 (ff_hot) | % | at most 2 | 5d36fb5, extracted core |
+| Dark column level | 0.466 (ss_cold) | 0.617 | 0.780 (ff_hot) | V | none | 5d36fb5, extracted core |
+| Residual offset of A1 - A2, fast mode, sigma of 30 samples | 0.066 (ss_cold) | 0.086 | 0.090 (ff_hot) | mV | at most 1.5 | 5d36fb5, extracted core |
+| Residual offset of A1 - A2, low-power mode, sigma of 30 samples | 0.062 (ss_cold) | 0.14 | 0.19 (ff_hot) | mV | at most 1.5 | 5d36fb5, extracted core |
+| Raw A1 offset, fast mode, sigma of 30 samples | 3.12 (ff_hot) | 3.16 | 3.16 (tt) | mV | none | 5d36fb5, extracted core |
+| Raw A1 offset, low-power mode, sigma of 30 samples | 3.09 (ff_hot) | 3.11 | 3.13 (ss_cold) | mV | none | 5d36fb5, extracted core |
+| Residual offset of the core alone, sigma of 30 samples | 0.035 (ss_cold) | 0.040 | 0.047 (ff_hot) | mV | at most 1.5 | 5d36fb5, extracted |
+| Row cycle, low-power mode | 10.7 | 10.7 | 10.7 | us | at most 16 | 5d36fb5, extracted core |
+| Largest distance of a low-power sample from its settled value | 0.056 (ss_cold) | 0.061 | 0.19 (ff_hot) | mV | at most 1 | 5d36fb5, extracted core |
+| Row cycle, fast mode | 1.95 | 1.95 | 1.95 | us | at most 2 | 5d36fb5, extracted core |
+| Largest distance of a fast sample from its settled value | 0.083 (tt) | 0.083 | 0.16 (ff_hot) | mV | at most 1 | 5d36fb5, extracted core |
+| Supply current per column, low-power mode | 1.20 (ss_cold) | 1.22 | 1.26 (ff_hot) | uA | at most 2 at tt, stretch 1 | 5d36fb5, extracted core |
+| Supply current per column, fast mode | 5.86 (ss_cold) | 6.06 | 6.31 (ff_hot) | uA | at most 10 at tt | 5d36fb5, extracted core |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | | 260 | | uV rms | at most 200, missed | 5d36fb5, extracted core |
+| Conversion gain of the model, fast mode | 9.44 (ss_cold) | 10.79 | 12.57 (ff_hot) | uV/e- | none | 5d36fb5, model |
+| Model conversion gain against the transistors (model_gain) | 0.11 (ff_hot) | 0.22 | 0.22 (tt) | % | within 2 | 5d36fb5, model against extracted core |
+| Logic supply's share of the column current, low-power mode | 2.22 (ss_cold) | 2.32 | 2.41 (ff_hot) | % | none | 5d36fb5, extracted core |
+| Logic supply's share of the column current, fast mode | 2.30 (ss_cold) | 2.37 | 2.44 (ff_hot) | % | none | 5d36fb5, extracted core |
 
 The row cycle is a count of clocks, so it is the same at every corner. What the corners change is how close each held sample lies to its settled value, which is the same pixel charge sampled with a phase ten times longer. The supply current counts the analog supply of the column with its two bus loads and one 128th of the shared bias, averaged over whole rows. Its limit holds at typical, and the figures at the other two corners are printed only. The low-power current misses the stretch target of 1 uA.
 
@@ -136,21 +139,21 @@ The column's behaviour across rows and modes is held to rows of the project's ow
 
 | Parameter | Figure | Limit | Source |
 |---|---|---|---|
-| Dark row after a bright row against a steady dark row, worst of both modes | 0.71 mV | at most 1 mV | 808e9d9, extracted core |
-| First zero-charge row after a mode change, worst of both directions | 0.40 mV | at most 1 mV | 808e9d9, extracted core |
-| Changes of `fast_row` inside a row | 0 | 0 | 808e9d9, extracted core |
-| Bus load current between reads, worst corner (ff_hot) | 0.0035 uA | at most 0.01 uA | 808e9d9, extracted core |
-| `vbp` at the A2 strobe against its level between reads, worst corner (ss_cold) | 18.6 mV | at most 1 mV, missed | 808e9d9, extracted core |
-| Core DRC and LVS | no violation, 18 devices and 8 ports match | clean, match | 808e9d9, layout |
+| Dark row after a bright row against a steady dark row, worst of both modes | 0.71 mV | at most 1 mV | 5d36fb5, extracted core |
+| First zero-charge row after a mode change, worst of both directions | 0.40 mV | at most 1 mV | 5d36fb5, extracted core |
+| Changes of `fast_row` inside a row | 0 | 0 | 5d36fb5, extracted core |
+| Bus load current between reads, worst corner (ff_hot) | 0.0035 uA | at most 0.01 uA | 5d36fb5, extracted core |
+| `vbp` at the A2 strobe against its level between reads, worst corner (ss_cold) | 18.6 mV | at most 1 mV, missed | 5d36fb5, extracted core |
+| Core DRC and LVS | no violation, 18 devices and 8 ports match | clean, match | 5d36fb5, layout |
 
-The sequencer's logic rows are being built and did not run.
+The sequencer's rows come from its own bench in Icarus and from the kit's stock OpenROAD flow on sky130hd, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. They have no process corner of the column.
 
-| Row | Limit | Source |
-|---|---|---|
-| Sequencer bench and reset test failures (sequencer_bench) | 0 | not built in this run |
-| Sequencer setup slack at slow and fast with 5 % derate (sequencer_setup_slack) | at least 0 ns | not built in this run |
-| Sequencer hold slack at slow and fast with 5 % derate (sequencer_hold_slack) | at least 0 ns | not built in this run |
-| Sequencer route violations (sequencer_route) | 0 | not built in this run |
+| Row | Figure | Limit | Source |
+|---|---|---|---|
+| Sequencer bench and reset test failures (sequencer_bench) | 0 | 0 | 5d36fb5, RTL in Icarus |
+| Sequencer setup slack, worst of slow and fast with 5 % derate (sequencer_setup_slack) | 37.05 ns | at least 0 ns | 5d36fb5, routed layout |
+| Sequencer hold slack, worst of slow and fast with 5 % derate (sequencer_hold_slack) | 0.21 ns | at least 0 ns | 5d36fb5, routed layout |
+| Sequencer route violations (sequencer_route) | 0 | 0 | 5d36fb5, routed layout |
 
 ### Transfer
 
@@ -172,13 +175,13 @@ The plot shows the residual offset of each of the 30 mismatch samples at each co
 
 ### Noise
 
-The noise is an estimate, because ngspice has no periodic noise analysis. Each stage's noise comes from a .noise run of the circuit as it stands in that phase, integrated from 100 kHz. For the sampling and crowbar phases this gives the sampled kT/C of the hold capacitors. Each stage is counted as often as the readout samples it, for example the output followers in both reads. Pixel reset kTC is left out. The output followers carry most of the noise. A run of `make corners` on commit 8373236, on the schematic before the core was drawn, estimated 156 uV at ss_cold and 192 uV at ff_hot.
+The noise is an estimate, because ngspice has no periodic noise analysis. Each stage's noise comes from a .noise run of the circuit as it stands in that phase, integrated from 100 kHz, with the selected floating diffusion held at its reset level. For the sampling and crowbar phases this gives the sampled kT/C of the hold capacitors together with the noise of the column line. Each stage is counted as often as the readout samples it, for example the output followers in both reads. Pixel reset kTC is left out. The estimate of 260 uV misses the limit of 200 uV. The sampling stage leads it, through the noise of the shared bias and of the sink's fast leg on the column line, and the output followers come second. The model gives 203 uV, since it leaves the shared bias out. Three trials on copies of the noise bench, recorded in the design notes, came down to 205 uV.
 
 ![Readout noise breakdown at tt](datasheet_noise.png)
 
 ### Logic supply
 
-No bench prints the current of `vdd_logic`, so the logic supply's share of the current is not measured in this run. That supply feeds the kit buffers on the row lines and on the column control lines, and the current figures above leave it out. The sequencer itself runs in Icarus during the benches, so its flip-flops draw no simulated current.
+The current bench prints the logic supply apart. It feeds the kit buffers on the column control lines, which all 128 columns share, and on the row lines of the scanned row, and its share is taken over 128 columns as the bias is. It is 0.029 uA a column in low-power mode and 0.147 uA in fast mode at tt, 2.3 % and 2.4 % of the column's current with it. The supply current figures above leave it out. The sequencer itself runs in Icarus during the benches, so its flip-flops draw no simulated current.
 
 ## Crossings
 
@@ -200,11 +203,8 @@ The following items stand open in `signoff/pending`. No release is cut while a b
 
 | Item | State |
 |---|---|
+| Readout noise (readout_noise) | Missed. 260 uV at tt against 200 uV. Three trials reached 205 uV at best. |
 | `vbp` settled at the A2 strobe (bus_bias_settled) | Missed. The shared `vbp` line lies 12.5 mV (tt) to 18.6 mV (ss_cold) from its level between reads at the A2 strobe, so the bus loads do not run at their nominal current through the read. |
-| Python model and its gain row (model_gain) | Not built in this run |
-| Sequencer bench (sequencer_bench) | Not built in this run |
-| Sequencer flow and its slack and route rows | Not built in this run |
-| Planted faults in the model and in the sequencer | Not planted yet |
 | History of a row saturated in every column | About 4 mV at tt in its next frame, from an offset bench on the schematic. No row holds this case yet. |
 | First fast read after low-power mode at ff_hot | 1.55 mV from a steady fast read (make corners, schematic), from dark current over the longer low-power row. The row mode_change_first_row holds tt only. |
 | Zero-signal output in low-power mode at 70 C | 1.30 mV to 1.55 mV (make crossings, schematic), from dark current over the 10.7 us row |
