@@ -40,6 +40,18 @@ proc via1 {x y} {
     rect m2 [expr {$x - 0.22}] [expr {$y - 0.13}] [expr {$x + 0.22}] [expr {$y + 0.13}]
 }
 
+# Run a metal1 stub down from a device terminal at top to the metal2 line centred on line
+proc drop {x1 x2 line top} {
+    rect m1 $x1 [expr {$line - 0.2}] $x2 $top
+    via1 [expr {($x1 + $x2) / 2.0}] $line
+}
+
+# Run a metal1 stub up from a device terminal at bottom to the metal2 line centred on line
+proc rise {x1 x2 bottom line} {
+    rect m1 $x1 $bottom $x2 [expr {$line + 0.2}]
+    via1 [expr {($x1 + $x2) / 2.0}] $line
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     box values [at $x1] [at $y1] [at $x2] [at $y2]
     label $name c $layer
@@ -158,36 +170,26 @@ rect via2 17.75 190.05 18.05 190.35
 rect via2 17.75 218.25 18.05 218.55
 
 # Drains of both followers to vss
-rect m1 8.415 190.0 8.645 [expr {$row_p - 8.0}]
-rect m1 11.355 190.0 11.585 [expr {$row_p - 8.0}]
-via1 8.53 190.2
-via1 11.47 190.2
+drop 8.415 8.645 190.2 [expr {$row_p - 8.0}]
+drop 11.355 11.585 190.2 [expr {$row_p - 8.0}]
 
 # Outer switch strips to their bus lines
-rect m1 3.545 191.0 3.775 [expr {$row_p - 8.0}]
-via1 3.66 191.2
-rect m1 16.225 191.8 16.455 [expr {$row_p - 8.0}]
-via1 16.34 192.0
+drop 3.545 3.775 191.2 [expr {$row_p - 8.0}]
+drop 16.225 16.455 192.0 [expr {$row_p - 8.0}]
 
 # Inner switch strips and follower rings to the source bars
-rect m1 4.185 192.6 4.415 [expr {$row_p - 8.0}]
-via1 4.3 192.8
-rect m1 6.555 192.6 6.785 [expr {$row_p - 8.5}]
-via1 6.67 192.8
-rect m1 15.585 192.6 15.815 [expr {$row_p - 8.0}]
-via1 15.7 192.8
-rect m1 13.215 192.6 13.445 [expr {$row_p - 8.5}]
-via1 13.33 192.8
+drop 4.185 4.415 192.8 [expr {$row_p - 8.0}]
+drop 6.555 6.785 192.8 [expr {$row_p - 8.5}]
+drop 15.585 15.815 192.8 [expr {$row_p - 8.0}]
+drop 13.215 13.445 192.8 [expr {$row_p - 8.5}]
 
 # Equalizer strips to the source bars, ring to vss, gate up to colsel_n
 rect m1 9.475 192.67 9.735 192.93
 via1 9.605 192.8
 rect m1 10.265 192.67 10.525 192.93
 via1 10.395 192.8
-rect m1 9.85 190.0 10.15 [expr {$equalizer_y - 0.8}]
-via1 10.0 190.2
-rect m1 9.85 [expr {$equalizer_y + 0.215}] 10.15 215.0
-via1 10.0 214.8
+drop 9.85 10.15 190.2 [expr {$equalizer_y - 0.8}]
+rise 9.85 10.15 [expr {$equalizer_y + 0.215}] 214.8
 
 # Source capacitor of the signal follower, dropped from its top plate beside the column
 rect m4 4.6 [expr {$top_unit + 8.5}] 5.4 194.2
@@ -203,26 +205,20 @@ rect via3 14.49 0.94 14.81 1.26
 rect via2 14.5 0.95 14.8 1.25
 rect m2 14.3 0.8 15.0 1.4
 via1 14.65 1.1
-rect m1 14.5 0.8 14.8 193.0
-via1 14.65 192.8
+rise 14.5 14.8 0.8 192.8
 
 # Middle band: colsel_n and vss lines
 rect m2 0 214.6 $width 215.0
 rect m2 0 218.2 $width 218.6
 
 # Switch gates to colsel_n
-rect m1 3.83 [expr {$row_p + 8.0}] 4.13 215.0
-via1 3.98 214.8
-rect m1 15.87 [expr {$row_p + 8.0}] 16.17 215.0
-via1 16.02 214.8
+rise 3.83 4.13 [expr {$row_p + 8.0}] 214.8
+rise 15.87 16.17 [expr {$row_p + 8.0}] 214.8
 
 # Sampling-row rings to vss
-rect m1 6.295 218.2 6.525 [expr {$row_n - 1.4}]
-via1 6.41 218.4
-rect m1 13.475 218.2 13.705 [expr {$row_n - 1.4}]
-via1 13.59 218.4
-rect m1 9.85 218.2 10.15 [expr {$row_n - 1.1}]
-via1 10.0 218.4
+drop 6.295 6.525 218.4 [expr {$row_n - 1.4}]
+drop 13.475 13.705 218.4 [expr {$row_n - 1.4}]
+drop 9.85 10.15 218.4 [expr {$row_n - 1.1}]
 
 # Hold nodes: sampling switch to crowbar, down to the follower gate, up to the strap
 rect m1 7.505 [expr {$row_n - 0.35}] 9.795 [expr {$row_n + 0.05}]
@@ -238,12 +234,9 @@ rect m4 11.25 [expr {$row_n - 0.45}] 19.6 [expr {$row_n + 0.15}]
 rect m2 0 223.3 $width 223.7
 rect m2 0 224.1 $width 224.5
 rect m2 0 224.9 $width 225.3
-rect m1 7.15 [expr {$row_n + 1.0}] 7.45 223.7
-via1 7.3 223.5
-rect m1 9.85 [expr {$row_n + 0.5}] 10.15 224.5
-via1 10.0 224.3
-rect m1 12.55 [expr {$row_n + 1.0}] 12.85 225.3
-via1 12.7 225.1
+rise 7.15 7.45 [expr {$row_n + 1.0}] 223.5
+rise 9.85 10.15 [expr {$row_n + 0.5}] 224.3
+rise 12.55 12.85 [expr {$row_n + 1.0}] 225.1
 
 # Column line from the top edge to both outer sampling strips
 rect m3 9.7 225.8 10.3 227.0
