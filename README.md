@@ -137,7 +137,7 @@ The datasheet, `doc/datasheet.md`, gives the pins, the timing, the electrical ch
 
 ## CPU budget
 
-A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit 5d36fb5 on a clean clone with 8 cores, took 35 minutes 17 seconds and 213.3 CPU minutes, which is about 107 minutes on 2 cores and a little over the budget. The sequencer's flow runs on two cores inside `make` and takes about 2 CPU minutes, the model bench about 1.6 at its three corners, and the four faults about 6. Of that, the core's own offset row takes about 8.5 CPU minutes, 90 samples of about 5.6 CPU seconds each, as measured while designing.
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit c805b0c on a clean clone with 8 cores, took 35 minutes 31 seconds and 216.9 CPU minutes, which is about 108 minutes on 2 cores and a little over the budget. It gave the same figures as the run of 5d36fb5 that the results table names. The sequencer's flow runs on two cores inside `make` and takes about 2 CPU minutes, the model bench about 1.6 at its three corners, and the four faults about 6. Of that, the core's own offset row takes about 8.5 CPU minutes, 90 samples of about 5.6 CPU seconds each, as measured while designing.
 
 ## Files
 
