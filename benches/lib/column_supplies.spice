@@ -4,10 +4,17 @@
 * Set the bias reference
 .param reference_current=1u
 
-* Feed the column, the shared bias and the logic from separate sources, so each current can be read
-Vdd vdd 0 {vdd}
-Vbias vdd_bias 0 {vdd}
-Vlogic vdd_logic 0 {vdd}
+* Feed the column, the shared bias, the row reset lines and the logic from separate sources, so each
+* current can be read and each supply stepped alone
+.param step_size=0
+.param analog_step_time=1
+.param bias_step_time=1
+.param reset_step_time=1
+.param logic_step_time=1
+Vdd vdd 0 pwl(0 {vdd} {analog_step_time} {vdd} {analog_step_time+10n} {vdd+step_size})
+Vbias vdd_bias 0 pwl(0 {vdd} {bias_step_time} {vdd} {bias_step_time+10n} {vdd+step_size})
+Vreset_supply vdd_reset 0 pwl(0 {vdd} {reset_step_time} {vdd} {reset_step_time+10n} {vdd+step_size})
+Vlogic vdd_logic 0 pwl(0 {vdd} {logic_step_time} {vdd} {logic_step_time+10n} {vdd+step_size})
 
 * Take the bias reference from a current source with 1 GOhm of output resistance
 Ireference vdd_bias ibn {reference_current}

@@ -11,9 +11,10 @@
 * Rows 0 and 1 are dark and clear the history of the start.
 .param charge_step=0.55f
 
-* Feed the pixel, the bias and the logic from separate sources
+* Feed the pixel, the bias, the reset lines and the logic from separate sources
 Vdd vdd 0 {vdd}
 Vbias vdd_bias 0 {vdd}
+Vreset_supply vdd_reset 0 {vdd}
 Vlogic vdd_logic 0 {vdd}
 Vground vss 0 0
 
@@ -22,7 +23,7 @@ Ireference vdd_bias ibn 1u
 Rreference vdd_bias ibn 1g
 
 * pixel with its row driver and a kit photodiode of 3.2 um by 3.2 um
-Xrow_driver rst0 rd0 sel0 rst_line rd_line sel_line vdd_logic vss row_driver
+Xrow_driver rst0 rd0 sel0 rst_line rd_line sel_line vdd_reset vdd_logic vss row_driver
 Xpixel vdd pd rst_line rd_line sel_line col vss pixel
 Xpixel_wires vdd pd rst_line rd_line sel_line col vss pixel_wires
 Xphotodiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8

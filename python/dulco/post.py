@@ -25,6 +25,7 @@ FIGURES = {
     "core": ["residual_mv", "raw_a1_mv", "a2_mv"],
     "current": ["lp_ua", "fast_ua", "vbp_step_mv", "idle_load_ua"],
     "noise": ["readout_uv"],
+    "supply": ["analog_v_per_v", "bias_v_per_v", "reset_v_per_v", "logic_v_per_v"],
 }
 
 
@@ -666,6 +667,64 @@ def noise(folder, vdd):
     loads = totals["load_s"] ** 2 + totals["load_r"] ** 2
     values["load_share_pct"] = 100 * loads / found["follower"] ** 2
     values["follower_devices"] = sum(len(parts) for parts in blocks.values())
+    return values
+
+
+# Supplies of the supply bench in the order of their steps, with the vector that carries each
+SUPPLIES = (("analog", "supply_analog"), ("reset", "supply_reset"), ("logic", "supply_logic"), ("bias", "supply_bias"))
+
+# A step must reach this share of its size within its ramp, and the rest of the run must hold it
+STEP_SHARE = 0.9
+STEP_RAMP = 20e-9
+
+
+def _supply_step(waves, vector):
+    """(time, size) of the one step of a supply, from its level at the start and at the end of the run."""
+    values = waves[vector]
+    size = values[-1] - values[0]
+    if not abs(size) > 0:
+        raise MeasureFailed(f"{vector} never steps")
+    crossings = waves.crossings(vector, values[0] + size / 2, "rise" if size > 0 else "fall")
+    if len(crossings) != 1:
+        raise MeasureFailed(f"{vector} crosses half its step {len(crossings)} times, not once")
+    time = crossings[0]
+    after = waves.time >= time + STEP_RAMP
+    before = waves.time <= time - STEP_RAMP
+    if not np.all(np.abs(values[after] - values[-1]) <= (1 - STEP_SHARE) * abs(size)) or \
+            not np.all(np.abs(values[before] - values[0]) <= (1 - STEP_SHARE) * abs(size)):
+        raise MeasureFailed(f"{vector} does not hold one clean step of {size * 1e3:.3f} mV")
+    return time, size
+
+
+def supply(folder, vdd):
+    """Change of a fast row's A1 - A2 per volt of each supply, stepped inside that row's integration.
+
+    Each supply steps once, between the reset that starts a read's integration and the read's signal sample.
+    The stepped read is compared with the read before it, and that read with the one before it, whose difference is
+    printed as the drift that a step's figure must stand well above."""
+    waves = Waves.read(folder / "waves.txt")
+    for _, vector in SUPPLIES:
+        if vector not in waves.columns:
+            raise WaveError(f"supply: the run has no vector {vector}")
+    reads = [read for read in find_reads(waves, vdd) if read.valid]
+    if any(read.row != 0 or not read.fast for read in reads):
+        raise MeasureFailed("the supply run must read row 0 alone in fast mode")
+
+    # Pair each step with the read whose integration holds it
+    values, steps = {}, sorted((_supply_step(waves, vector), name) for name, vector in SUPPLIES)
+    print(f"{'supply':>8} {'step_mV':>8} {'at_us':>9} {'change_mV':>10} {'drift_mV':>9} {'V_per_V':>9}")
+    for (time, size), name in steps:
+        hit = [index for index, read in enumerate(reads) if read.reset_before < time < read.shs[0]]
+        if len(hit) != 1 or hit[0] < 2:
+            raise MeasureFailed(f"the {name} step at {time * 1e6:.4f} us lies inside no read's integration after two steady reads")
+        stepped, before, earlier = reads[hit[0]], reads[hit[0] - 1], reads[hit[0] - 2]
+        if any(before.reset_before < other_time < stepped.reset_before for (other_time, _), _ in steps):
+            raise MeasureFailed(f"another step falls between the two reads before the {name} step")
+        change, drift = stepped.output - before.output, before.output - earlier.output
+        values[f"{name}_v_per_v"] = abs(change / size)
+        values[f"{name}_signed_v_per_v"] = change / size
+        values[f"{name}_drift_mv"] = drift * 1e3
+        print(f"{name:>8} {size * 1e3:>8.3f} {time * 1e6:>9.4f} {change * 1e3:>10.4f} {drift * 1e3:>9.4f} {change / size:>9.4f}")
     return values
 
 
