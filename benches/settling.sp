@@ -1,6 +1,6 @@
 * Sample settling and row cycle in both modes
 .include lib/fixture.spice
-.include lib/row_drivers.spice
+.include lib/ten_row_drivers.spice
 
 * Set the full-scale charge near the top of the linear range.
 * In the linearity bench 6.3 fC gives 410 mV of A1 - A2 at tt.

@@ -225,26 +225,35 @@ def test_column_fast_figure(tmp_path):
 # Linearity
 
 def clipping_rows(col=0.61):
-    charges = np.linspace(0, 6, 32) * FEMTO
+    """Rows 0 to 7 reset, read dark, then read with 24 charges that clip, three steps apart on each row."""
+    charges = np.linspace(0, 6, 24) * FEMTO
     outputs = np.minimum(charges / FEMTO * 0.06, 0.27)
     # Read every pixel dark once, 4 mV off, so a clearing frame that slipped into the fit would bend it
-    clearing = [Row(k, a1=0.004, col=col) for k in range(16)]
-    return frame() + clearing + [Row(k, charge=charges[2 * k], a1=outputs[2 * k], col=col) for k in range(16)] \
-        + [Row(k, charge=charges[2 * k + 1], a1=outputs[2 * k + 1], col=col) for k in range(16)]
+    clearing = [Row(k, a1=0.004, col=col) for k in range(8)]
+    ramp = [Row(k, charge=charges[3 * k + n], a1=outputs[3 * k + n], col=col) for n in range(3) for k in range(8)]
+    return frame()[:8] + clearing + ramp
 
 
 def test_linearity_figures(tmp_path):
     print("measuring a ramp that clips")
     values = measure(tmp_path, "linearity", clipping_rows())
-    assert values["range_mv"] == pytest.approx(0.06 * 6 / 31 * 23 * 1e3, rel=1e-6)
+    assert values["range_mv"] == pytest.approx(0.06 * 6 / 23 * 17 * 1e3, rel=1e-6)
     assert values["error_pct"] == pytest.approx(0.0, abs=1e-6)
     assert values["dark_column_v"] == pytest.approx(0.61)
+
+
+def test_linearity_refuses_a_frame_of_sixteen_rows(tmp_path, capsys):
+    print("measuring a run that scans sixteen rows where the bench scans eight")
+    rows = frame() + [Row(k, a1=0.004) for k in range(16)] + frame(charges=ramp())
+    write(run(rows), tmp_path / "waves.txt")
+    code, values = printed(tmp_path, "linearity", capsys)
+    assert code == 0 and values["range_mv"] == "failed"
 
 
 def test_linearity_refuses_a_lit_clearing_frame(tmp_path, capsys):
     print("delivering charge in the frame that must read every pixel dark")
     rows = clipping_rows()
-    rows[16 + 3].charge = 0.5 * FEMTO
+    rows[8 + 3].charge = 0.5 * FEMTO
     write(run(rows), tmp_path / "waves.txt")
     code, values = printed(tmp_path, "linearity", capsys)
     assert code == 0 and values["range_mv"] == "failed"

@@ -137,10 +137,15 @@ def column_fast(folder, vdd):
     return {"transfer_error_pct": fit.error_pct, "gain_fast_uv_per_e": fit.gain * ELECTRON * 1e6}
 
 
+# The linearity bench scans rows 0 to 7 and reads them in a clearing frame and three ramp frames
+LINEARITY_ROWS = 8
+LINEARITY_FRAMES = 4
+
+
 def linearity(folder, vdd):
     waves = Waves.read(folder / "waves.txt")
     # Drop the dark frame that clears the history of the run's start
-    clearing, *ramp = frames(find_reads(waves, vdd), 3)
+    clearing, *ramp = frames(find_reads(waves, vdd), LINEARITY_FRAMES, LINEARITY_ROWS)
     if any(abs(read.charge or 0.0) > 1e-18 for read in clearing):
         raise MeasureFailed("the first frame of the linearity run holds photo-charge; it must read every pixel dark")
     reads = [read for group in ramp for read in group]

@@ -191,20 +191,20 @@ def find_reads(waves, vdd):
     return found
 
 
-def whole_frame(group, what):
-    """Check that reads run through rows 0 to 15 in order."""
-    if [read.row for read in group] != list(range(ROWS)):
+def whole_frame(group, what, rows=ROWS):
+    """Check that reads run through rows 0 to rows - 1 in order."""
+    if [read.row for read in group] != list(range(rows)):
         start = f" from {group[0].a1_time * 1e6:.4f} us" if group else ""
-        raise MeasureFailed(f"the {what} reads{start} do not run through rows 0 to 15 in order")
+        raise MeasureFailed(f"the {what} reads{start} do not run through rows 0 to {rows - 1} in order")
     return group
 
 
-def frames(reads, wanted):
-    """Valid reads in whole frames, rows 0 to 15 in order. A run that holds another number of frames has failed."""
+def frames(reads, wanted, rows=ROWS):
+    """Valid reads in whole frames of rows 0 to rows - 1 in order. A run that holds another number of frames has failed."""
     valid = [read for read in reads if read.valid]
-    groups = [valid[index:index + ROWS] for index in range(0, len(valid), ROWS)]
+    groups = [valid[index:index + rows] for index in range(0, len(valid), rows)]
     for group in groups:
-        whole_frame(group, "valid")
+        whole_frame(group, "valid", rows)
     if len(groups) != wanted:
         raise MeasureFailed(f"expected {wanted} frames of valid reads, found {len(groups)}")
     return groups
