@@ -17,7 +17,7 @@ Vfast fast_source 0 pwl(0 {vdd} {change} {vdd} {change+1n} 0)
 Vhold hold_source 0 0
 
 * Keep the supply currents, the bus load bias, the column select and the current through each bus load's cut switch
-.save i(vdd) i(vbias) i(vlogic) v(xcolumn.vbp) v(colsel_n)
+.save i(vdd) i(vbias) i(vreset_supply) i(vlogic) v(xcolumn.vbp) v(colsel_n)
 .save @m.xcolumn.xload_s.xcut.msky130_fd_pr__pfet_01v8[id] @m.xcolumn.xload_r.xcut.msky130_fd_pr__pfet_01v8[id]
 
 * Pass the run length to the control script
@@ -32,6 +32,7 @@ set wr_vecnames
 tran 5n $&stop_time 0 3n
 let i_analog = -i(vdd)
 let i_bias = -i(vbias)
+let i_reset = -i(vreset_supply)
 let i_logic = -i(vlogic)
 let vbp = v(xcolumn.vbp)
 let i_load = @m.xcolumn.xload_s.xcut.msky130_fd_pr__pfet_01v8[id] + @m.xcolumn.xload_r.xcut.msky130_fd_pr__pfet_01v8[id]
@@ -40,6 +41,7 @@ let i_load = @m.xcolumn.xload_s.xcut.msky130_fd_pr__pfet_01v8[id] + @m.xcolumn.x
 * that the resampled currents would miss
 let q_analog = integ(i_analog)
 let q_bias = integ(i_bias)
+let q_reset = integ(i_reset)
 let q_logic = integ(i_logic)
 let q_load = integ(i_load)
 linearize

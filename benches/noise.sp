@@ -60,14 +60,22 @@ Vsink_fast sink_fast 0 {vdd}
 * The hold is 1 TOhm made noiseless, whose pole at about 12 Hz lies far below the 100 kHz band edge.
 Vfloating_level floating_level 0 {vdd-0.6}
 Rfloating_hold pd0 floating_level 1e12 noisy=0
+
+* Set the column switches as in the signal sample
 Vshs shs 0 {vdd}
 Vshr shr 0 0
 Vcb cb 0 0
 Vcolsel colsel_n 0 {vdd}
 
+* Hold both hold nodes at the column's level through 1 TOhm made noiseless, so that each has a DC level
+* while its sampling switch is open. The pole of 2 pF and 1 TOhm lies near 0.1 Hz, far below the band.
+Rhold_s xcolumn.xcore.hold_s xcolumn.col 1e12 noisy=0
+Rhold_r xcolumn.xcore.hold_r xcolumn.col 1e12 noisy=0
+
 * The noise is integrated from 100 kHz, the corner of the double sampling, which takes its two samples
 * about 1 us apart. Each stage is its own .noise run with the switches set as in its phase:
 * sampling onto hold_s, crowbar across the pair, then the followers reading onto the bus.
+* Every run lists each device's part, with the stage total, in a file of its own.
 * Give .noise an input to refer to, apart from the circuit
 Vnoise_input noise_input 0 dc 0 ac 1
 Rnoise_input noise_input 0 1k
@@ -83,28 +91,24 @@ set num_threads=1
 set noprintscale
 
 * Sample the column onto hold_s
-noise v(xcolumn.xcore.hold_s) vnoise_input dec 20 100k 100g
+noise v(xcolumn.xcore.hold_s) vnoise_input dec 20 100k 100g 1
 setplot noise2
-let noise_sample_v = onoise_total
-print noise_sample_v
+print all > sample_stage_noise.txt
 
 * Open the crowbar across the two hold capacitors
 alter vsel0 dc=0
 alter vshs dc=0
 alter vcb dc=$&supply
-noise v(xcolumn.xcore.hold_r, xcolumn.xcore.hold_s) vnoise_input dec 20 100k 100g
+noise v(xcolumn.xcore.hold_r, xcolumn.xcore.hold_s) vnoise_input dec 20 100k 100g 1
 setplot noise4
-let noise_crowbar_v = onoise_total
-print noise_crowbar_v
+print all > crowbar_stage_noise.txt
 
-* Read both holds through the followers, with the holds at the column's level, and keep each device's share
+* Read both holds through the followers with both sampling switches open, as in a read
 alter vcb dc=0
 alter vsel0 dc=$&supply
-alter vshs dc=$&supply
-alter vshr dc=$&supply
 alter vcolsel dc=0
 noise v(bus_r, bus_s) vnoise_input dec 20 100k 100g 1
 setplot noise6
-print all > follower_noise.txt
+print all > follower_stage_noise.txt
 .endc
 .end

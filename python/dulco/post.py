@@ -1,6 +1,7 @@
 """Figures of each bench, from the waveforms that its deck wrote."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -23,8 +24,8 @@ FIGURES = {
     "settling": ["row_cycle_lp_us", "row_cycle_fast_us", "sample_error_lp_mv", "sample_error_fast_mv", "sample_error_mode_change_mv"],
     "offset": ["residual_mv", "raw_a1_mv", "residual_lp_mv", "raw_a1_lp_mv"],
     "core": ["residual_mv", "raw_a1_mv", "a2_mv"],
-    "current": ["lp_ua", "fast_ua", "vbp_step_mv", "idle_load_ua"],
-    "noise": ["readout_uv"],
+    "current": ["lp_ua", "fast_ua", "reset_lp_ua", "reset_fast_ua", "vbp_step_mv", "idle_load_ua"],
+    "noise": ["readout_uv", "row_uv"],
     "supply": ["analog_v_per_v", "bias_v_per_v", "reset_v_per_v", "logic_v_per_v"],
 }
 
@@ -452,6 +453,7 @@ def core(folder, vdd):
 
 
 CURRENT_ROWS = {"fast": 4, "lp": 2}
+SUPPLY_CHARGES = ("analog", "bias", "reset", "logic")
 
 
 def _window(waves, vdd, fast, wanted):
@@ -545,23 +547,34 @@ def _idle_load(waves, vdd, start, end):
 def current(folder, vdd):
     """Supply current per column in each mode, the vbp disturbance at the reads and the bus loads' current between them.
 
-    The analog supply feeds the column and the lumped 127 others, and the bias is shared by all 128. The logic
-    supply's share, also taken over 128 columns, is printed beside the analog figure and not added to it."""
+    The analog supply feeds the column and the lumped 127 others, and the bias is shared by all 128. The reset
+    supply, which feeds the row drivers of rst and rd, and the logic supply are also taken over 128 columns and
+    printed beside the analog figure, not added to it. Every supply must draw a positive current."""
     waves = Waves.read(folder / "waves.txt")
     add_codes(waves, vdd)
     values, worst = {}, {"vbp_step_mv": [], "vbp_settled_mv": [], "vbp_peak_mv": [], "idle_load_ua": []}
     for fast, name in ((False, "lp"), (True, "fast")):
         start, end = _window(waves, vdd, fast, CURRENT_ROWS[name])
         print(f"averaging {CURRENT_ROWS[name]} whole {name} rows from {start * 1e6:.4f} us to {end * 1e6:.4f} us")
+
+        # Refuse a supply that gives current back, which a reversed sign in the deck would show
+        drawn = {supply: _mean(waves, f"q_{supply}", start, end) for supply in SUPPLY_CHARGES}
+        for supply, current in drawn.items():
+            if not current > 0:
+                raise WaveError(f"current: the {supply} supply draws {current * 1e6:.6g} uA over the {name} rows, not a positive current")
+
         # Share the array's analog supply and the bias among the 128 columns that draw them
-        analog, bias = _mean(waves, "q_analog", start, end), _mean(waves, "q_bias", start, end)
+        analog, bias = drawn["analog"], drawn["bias"]
         values[f"{name}_ua"] = (analog + bias) / SHARE * 1e6
         values[f"{name}_array_ua"] = analog * 1e6
         values[f"{name}_bias_ua"] = bias * 1e6
         values[f"{name}_rows"] = CURRENT_ROWS[name]
 
+        # Print the reset supply apart, the row drivers of rst and rd on lines that cross all 128 columns
+        values[f"reset_{name}_ua"] = drawn["reset"] / SHARE * 1e6
+
         # Print the logic supply apart, the kit buffers on the row lines and the shared column control lines
-        logic = _mean(waves, "q_logic", start, end) / SHARE
+        logic = drawn["logic"] / SHARE
         values[f"{name}_logic_ua"] = logic * 1e6
         values[f"{name}_logic_share_pct"] = 100 * logic / (logic + (analog + bias) / SHARE)
 
@@ -577,10 +590,30 @@ def current(folder, vdd):
 
 
 NOISE_PARTS = {"sample": 2, "crowbar": 1, "follower": 2}
+STAGE_FILES = {stage: f"{stage}_stage_noise.txt" for stage in NOISE_PARTS}
 FOLLOWER_STAGE = re.compile(r"\.x(follower|load)_([sr])\.")
 FLAT_CORE_DEVICE = re.compile(r"\.xcore\.(x[^.]+)\.m")
 STAGE_DEVICES = ("follower_s", "follower_r", "load_s", "load_r")
 CORE_SIDES = {"s": {"hold_s", "source_s", "bus_s"}, "r": {"hold_r", "source_r", "bus_r"}}
+
+# Parts that ngspice lists after a device's total, joined to its name by a dot (MOSFETs) or an underscore
+# (diodes and resistors)
+DEVICE_PARTS = ("id", "1overf", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal")
+PART_NAME = re.compile(rf"^(.+)[._]({'|'.join(DEVICE_PARTS)})$")
+
+# A device's parts and a stage's devices must add up to the printed totals within this share
+NOISE_MATCH = 1e-3
+
+# Blocks on the lines that all 128 columns share, whose noise moves every column of a row alike. The kit's
+# logic cells are the drivers of the row lines and of the column control lines.
+SHARED_BLOCKS = ("column_bias", "array_load", "row_driver")
+KIT_LOGIC = "sky130_fd_sc_"
+
+# Count the bench's bias reference as shared too, since it feeds the one bias block of all 128 columns
+SHARED_BENCH_DEVICES = ("rreference",)
+
+# List the devices of each stage down to this part in the printed table, and the rest in the file only
+PRINTED_DEVICE = 0.01e-6
 
 
 def core_output_devices(text):
@@ -603,53 +636,171 @@ def core_output_devices(text):
     return found
 
 
-def _printed(text, name, where):
-    matches = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(matches) != 1:
-        raise WaveError(f"noise: {where} prints {name} {len(matches)} times, not once")
+def _number(value, what):
     try:
-        return finite(matches[0], f"noise: {name} in {where}")
+        return finite(value, what)
     except ValueError:
-        raise WaveError(f"noise: {name} in {where} is {matches[0]!r}, not a number") from None
+        raise WaveError(f"noise: {what} is {value!r}, not a number") from None
 
 
-def device_noise(text):
-    """{device: integrated output noise} from ngspice's per-device noise print, without the parts of each device."""
-    found = {}
-    for name, value in re.findall(r"(?m)^onoise_total[._](\S+)\s*=\s*(\S+)\s*$", text):
-        try:
-            found[name] = finite(value, f"noise of {name}")
-        except ValueError:
-            raise WaveError(f"noise: the noise of {name} is {value!r}, not a number") from None
+def device_noise(text, where="the device list"):
+    """({device: integrated output noise}, stage total) from ngspice's per-device noise print.
+
+    Every part line needs the total line of its device, every device's parts must add up to its total, and
+    the devices must add up to the stage's printed total, so a cut or garbled list fails."""
+    found, total = {}, []
+    for line in text.splitlines():
+        if not line.startswith("onoise_total"):
+            continue
+        match = re.fullmatch(r"onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise WaveError(f"noise: {where} holds the line {line.strip()!r}, which is no name and value")
+        if match[1] is None:
+            total.append(_number(match[2], f"the total in {where}"))
+        elif match[1] in found:
+            raise WaveError(f"noise: {where} lists {match[1]} twice")
+        else:
+            found[match[1]] = _number(match[2], f"the noise of {match[1]} in {where}")
+            if found[match[1]] < 0:
+                raise WaveError(f"noise: {where} gives {match[1]} a negative noise, {match[2]}")
+    if len(total) != 1:
+        raise WaveError(f"noise: {where} prints the stage total onoise_total {len(total)} times, not once")
     if not found:
-        raise WaveError("noise: the device list holds no onoise_total_ entry")
+        raise WaveError(f"noise: {where} holds no onoise_total_ entry of a device")
 
-    # Drop each device's parts, which ngspice names after the device with _ or . and the part
-    return {name: value for name, value in found.items()
-            if not any(name.startswith((other + "_", other + ".")) for other in found if other != name)}
+    # Split the part lines from the device totals
+    parts = {}
+    for name in found:
+        match = PART_NAME.match(name)
+        if match:
+            parts.setdefault(match[1], []).append(name)
+    devices = {name: value for name, value in found.items() if not PART_NAME.match(name)}
+    for device, names in parts.items():
+        if device not in devices:
+            raise WaveError(f"noise: {where} lists the part {names[0]} but no total line of its device {device}")
+
+    # Check each device against its parts, and the stage against its devices
+    for device, value in devices.items():
+        if device not in parts:
+            raise WaveError(f"noise: {where} lists {device} without its parts")
+        summed = math.sqrt(sum(found[name] ** 2 for name in parts[device]))
+        if not math.isclose(summed, value, rel_tol=NOISE_MATCH, abs_tol=1e-15):
+            raise WaveError(f"noise: the parts of {device} in {where} give {summed:.6g} V, against its total {value:.6g} V")
+    summed = math.sqrt(sum(value ** 2 for value in devices.values()))
+    if not math.isclose(summed, total[0], rel_tol=NOISE_MATCH, abs_tol=1e-15):
+        raise WaveError(f"noise: the devices in {where} give {summed:.6g} V, against the stage total {total[0]:.6g} V")
+    return devices, total[0]
 
 
-def noise(folder, vdd):
-    """Sampled noise of each stage, from the .noise runs of the deck.
+def _blocks(texts):
+    """({subcircuit: its lines}, top-level lines) of netlists, continuation lines joined and control blocks left out."""
+    blocks, top = {}, []
+    for text in texts:
+        current = None
+        for line in re.sub(r"\n\+", " ", text.lower()).splitlines():
+            words = line.split()
+            keyword = words[0] if words else ""
+            if keyword == ".subckt" and len(words) > 1:
+                current = blocks.setdefault(words[1], [])
+            elif keyword == ".ends":
+                current = None
+            elif keyword == ".control":
+                current = []
+            elif keyword == ".endc":
+                current = None
+            elif current is not None:
+                current.append(line)
+            else:
+                top.append(line)
+    return blocks, top
 
-    The sampling and crowbar stages are whole .noise totals printed in run.log. The follower stage is the
-    root sum of the devices of both output followers and both bus loads, from follower_noise.txt, with the
-    core's devices told apart through the run's cell netlist, cells.spice. Every
-    stage, and each of the four blocks of the follower stage, must be present with a positive total."""
-    log, devices, cells = folder / "run.log", folder / "follower_noise.txt", folder / "cells.spice"
-    for path in (log, devices, cells):
-        if not path.is_file():
-            raise WaveError(f"noise: {path} is missing")
-    text = log.read_text(errors="replace")
-    found = {name: _printed(text, f"noise_{name}_v", "run.log") for name in ("sample", "crowbar")}
-    for name, value in found.items():
-        if not value > 0:
-            raise WaveError(f"noise: the {name} stage total is {value:.4g} V, not positive")
+
+def shared_instances(texts):
+    """Instance paths of the shared blocks in a bench netlist, found by the subcircuit that each instance places.
+
+    Instances of column_bias, array_load and row_driver, and every kit logic cell, sit on lines that all 128
+    columns share. Each kind must be present, so a renamed block fails instead of leaving the row noise out."""
+    blocks, top = _blocks(texts)
+    found, kinds = set(), set()
+
+    def walk(lines, prefix, depth):
+        if depth > 20:
+            raise WaveError("noise: the netlist nests its subcircuits more than 20 deep")
+        for line in lines:
+            fields = [field for field in line.split() if "=" not in field]
+            if len(fields) < 2 or not fields[0].startswith("x"):
+                continue
+            path, cell = prefix + fields[0], fields[-1]
+            kind = KIT_LOGIC if cell.startswith(KIT_LOGIC) else cell
+            if kind in SHARED_BLOCKS or kind == KIT_LOGIC:
+                found.add(path)
+                kinds.add(kind)
+            elif cell in blocks:
+                walk(blocks[cell], path + ".", depth + 1)
+
+    walk(top, "", 0)
+    missing = [kind for kind in SHARED_BLOCKS + (KIT_LOGIC,) if kind not in kinds]
+    if missing:
+        raise WaveError(f"noise: the bench netlist places no {', '.join(missing)}, so its shared lines are not known")
+    return found
+
+
+def device_path(name):
+    """Instance path of a device in ngspice's noise list, without the leading type letter."""
+    return re.sub(r"^[a-z]\.", "", name.lower())
+
+
+def is_shared(name, shared):
+    path = device_path(name)
+    return path in SHARED_BENCH_DEVICES or any(path.startswith(prefix + ".") for prefix in shared)
+
+
+def _stage_table(stage, devices, total, shared, everything):
+    """Lines of one stage's devices, largest first, in uV."""
+    row = math.sqrt(sum(value ** 2 for name, value in devices.items() if is_shared(name, shared)))
+    lines = [f"{stage} stage: {len(devices)} devices, total {total * 1e6:.3f} uV, shared lines {row * 1e6:.3f} uV",
+             f"{'uV_rms':>10} {'shared':>6}  device"]
+    ordered = sorted(devices.items(), key=lambda item: -item[1])
+    listed = ordered if everything else [item for item in ordered if item[1] >= PRINTED_DEVICE]
+    lines += [f"{value * 1e6:>10.3f} {'yes' if is_shared(name, shared) else 'no':>6}  {name}" for name, value in listed]
+    rest = ordered[len(listed):]
+    if rest:
+        lines.append(f"{math.sqrt(sum(value ** 2 for _, value in rest)) * 1e6:>10.3f} {'':>6}  "
+                     f"{len(rest)} more devices, each below {PRINTED_DEVICE * 1e6:g} uV")
+    return lines
+
+
+def noise_figures(stage_texts, netlist_texts, cells_text):
+    """(figures, printed table, full table) of the noise bench from its three device lists and its netlists.
+
+    Each stage's total is the root sum of its devices and must be positive. The readout noise counts each stage
+    as often as it is sampled, and the row noise counts the shared lines' devices alike. The follower stage is
+    also split into the four blocks that read the holds, by name in a hierarchical core and by net in a flat one."""
+    shared = shared_instances(netlist_texts)
+    stages, printed, table = {}, [], []
+    for stage in NOISE_PARTS:
+        if stage not in stage_texts:
+            raise WaveError(f"noise: the {stage} stage's device list is missing")
+        devices, total = device_noise(stage_texts[stage], f"the {stage} stage's list")
+        if not total > 0:
+            raise WaveError(f"noise: the {stage} stage total is {total:.4g} V, not positive")
+        stages[stage] = (devices, total)
+        printed += _stage_table(stage, devices, total, shared, False) + [""]
+        table += _stage_table(stage, devices, total, shared, True) + [""]
+
+    # Sum each stage and its shared part as often as the readout samples it
+    row = {stage: math.sqrt(sum(value ** 2 for name, value in devices.items() if is_shared(name, shared)))
+           for stage, (devices, _) in stages.items()}
+    values = {"readout_uv": measure.noise_sum({stage: (stages[stage][1], count) for stage, count in NOISE_PARTS.items()}) * 1e6,
+              "row_uv": measure.noise_sum({stage: (row[stage], count) for stage, count in NOISE_PARTS.items()}) * 1e6}
+    values |= {f"{stage}_uv": stages[stage][1] * 1e6 for stage in NOISE_PARTS}
+    values |= {f"{stage}_shared_uv": row[stage] * 1e6 for stage in NOISE_PARTS}
+    values |= {f"{stage}_stage_devices": len(stages[stage][0]) for stage in NOISE_PARTS}
 
     # Sort the follower stage's devices by block, by name in a hierarchical core and by net in a flat one
-    sides = core_output_devices(cells.read_text(errors="replace"))
+    sides = core_output_devices(cells_text)
     blocks = {block: [] for block in STAGE_DEVICES}
-    for name, value in device_noise(devices.read_text(errors="replace")).items():
+    for name, value in stages["follower"][0].items():
         match = FOLLOWER_STAGE.search(name)
         flat = FLAT_CORE_DEVICE.search(name)
         if match:
@@ -658,20 +809,32 @@ def noise(folder, vdd):
             blocks[f"follower_{sides[flat[1]]}"].append(value)
     for block, parts in blocks.items():
         if not parts:
-            raise WaveError(f"noise: no device of {block} is in follower_noise.txt")
-    totals = {block: measure.noise_sum({str(k): (value, 1) for k, value in enumerate(parts)}) for block, parts in blocks.items()}
+            raise WaveError(f"noise: no device of {block} is in the follower stage's list")
+    totals = {block: math.sqrt(sum(value ** 2 for value in parts)) for block, parts in blocks.items()}
     for block, value in totals.items():
         if not value > 0:
             raise WaveError(f"noise: the devices of {block} give {value:.4g} V, not a positive total")
-
-    found["follower"] = measure.noise_sum({block: (value, 1) for block, value in totals.items()})
-    total = measure.noise_sum({name: (found[name], count) for name, count in NOISE_PARTS.items()})
-    values = {"readout_uv": total * 1e6}
-    values |= {f"{name}_uv": found[name] * 1e6 for name in NOISE_PARTS}
     values |= {f"{block}_uv": value * 1e6 for block, value in totals.items()}
-    loads = totals["load_s"] ** 2 + totals["load_r"] ** 2
-    values["load_share_pct"] = 100 * loads / found["follower"] ** 2
+    values["load_share_pct"] = 100 * (totals["load_s"] ** 2 + totals["load_r"] ** 2) / stages["follower"][1] ** 2
     values["follower_devices"] = sum(len(parts) for parts in blocks.values())
+    return values, printed, table
+
+
+def noise(folder, vdd):
+    """Readout and row noise from the three .noise runs of the deck, each with every device's part.
+
+    The deck's own netlist, run.sp, and the cell netlist, cells.spice, tell the shared blocks and the core's
+    devices apart. The whole table of every stage is kept in noise_devices.txt."""
+    paths = {stage: folder / name for stage, name in STAGE_FILES.items()}
+    deck, cells = folder / "run.sp", folder / "cells.spice"
+    for path in (*paths.values(), deck, cells):
+        if not path.is_file():
+            raise WaveError(f"noise: {path} is missing")
+    cells_text = cells.read_text(errors="replace")
+    values, printed, table = noise_figures({stage: path.read_text(errors="replace") for stage, path in paths.items()},
+                                           [deck.read_text(errors="replace"), cells_text], cells_text)
+    (folder / "noise_devices.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(printed))
     return values
 
 
