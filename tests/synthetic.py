@@ -31,7 +31,8 @@ CURRENTS = ("i_analog", "i_bias", "i_load")
 
 @dataclasses.dataclass
 class Row:
-    """One row of the run. Errors and tails are in volts at the sampling instant of a normal phase."""
+    """One row of the run. Errors and tails are in volts at the sampling instant of a normal phase, and idle
+    is a count of clocks that the row waits after its read before the next row starts."""
 
     row: int
     fast: bool = True
@@ -53,6 +54,7 @@ class Row:
     analog: float = 0.0
     bias: float = 0.0
     load: float = 0.0
+    idle: int = 0
 
 
 def phases(row, start):
@@ -83,7 +85,7 @@ def run(rows, lead=10, dark=0.0):
     for row in rows:
         phase = phases(row, start)
         slots.append((row, phase))
-        start = phase["read"][10]
+        start = phase["read"][10] + row.idle * CLOCK
     count = start + lead * CLOCK + 1
     time = np.arange(count) * STEP
     columns = {name: np.zeros(count) for name in STROBES + CURRENTS + ("fast_row", "bus_s", "bus_r", "col", "vbp")}

@@ -323,6 +323,19 @@ def test_settling_takes_the_worst_row_of_each_mode(tmp_path, errors, expected):
     assert values["row_cycle_fast_us"] == pytest.approx(1.95, abs=1e-9)
 
 
+@pytest.mark.parametrize("longer", [1, 4])
+def test_row_cycle_is_the_longest_row_of_its_mode(tmp_path, longer):
+    print(f"letting normal low-power row {longer} and fast row 8 wait longer after their reads")
+    rows = settling_rows()
+    rows[16 + longer].idle = 3
+    rows[16 + 8].idle = 1
+    values = measure(tmp_path, "settling", rows, dark=200.0)
+    assert values["sel_period_lp_us"] == pytest.approx(10.7 + 0.15, abs=1e-9)
+    assert values["row_cycle_lp_us"] == pytest.approx(10.7 + 0.15, abs=1e-9)
+    assert values["sel_period_fast_us"] == pytest.approx(1.95 + 0.05, abs=1e-9)
+    assert values["row_cycle_fast_us"] == pytest.approx(1.95 + 0.05, abs=1e-9)
+
+
 @pytest.mark.parametrize("dark", [0.0, 1000.0])
 def test_settling_refers_each_sample_to_its_floating_diffusion(tmp_path, dark):
     print(f"measuring settling with {dark * 1e-3:g} mV/us of dark current on every floating diffusion")
