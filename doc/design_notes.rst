@@ -131,3 +131,8 @@ Readout noise was taken with the column at ground
 The noise bench sets every control line at a DC level, and no pixel is reset in a DC operating point. The selected floating diffusion therefore sat at the photodiode's leakage level, about 0.06 V, with the pixel follower off and the column line and ``hold_s`` at ground. The 170 uV that the bench gave did not come from a working column. The bench now holds that floating diffusion near its reset level (vdd - 0.6 V, the column just under its dark level) through 1 TOhm made noiseless, and gives 260 uV at tt against the limit of 200 uV. The sample stage rose from 39 uV to 144 uV. The shared bias (the input, copy and vbn diodes, about 113 uV together), the sink's fast leg (66 uV) and the pixel follower (46 uV) lead it. The follower stage stays at 107 uV.
 
 Two trials were run on copies of the bench at tt, and neither is in the design. With 29 pF of MIM from ``vbn`` to vss the bias share fell to about 62 uV, the sample stage to 110 uV and the total to 224 uV. With the sink mirror and its diode also at L 2 instead of 0.5, the sample stage gave 93 uV and the total 208 uV. A third trial also doubled each follower's source capacitor to 1 pF in the extracted netlist. The follower stage moved only from 107 uV to 104 uV, since its noise is not limited by the source node, and the total was 205 uV. Reaching the limit with margin needs a lower-noise follower stage as well as a quieter sink and bias, which is not done yet, so the row is on the list of open items.
+
+Model readout noise was 22 % low
+--------------------------------
+
+The model bench first gave 203 uV of readout noise at tt, against 260 uV from the noise bench's analyses of the same netlist. It left the shared bias out, which gives 115 uV of each sample, and its noise deck held the floating diffusion through 10 kOhm to an ideal source. That grounded the pixel follower's gate in band, so the column line's own noise came out 73 uV a sample instead of about 86 uV, because a floating diffusion that floats lets the gate follow the column and raises the column's impedance. The model now counts the shared bias, with the other 127 columns lumped on its lines, and its noise deck holds the floating diffusion through 1 TOhm made noiseless beside a kit photodiode, as the noise bench does. One model bench run at tt then gave 270 uV against 260 uV, 3.5 % high, and 117 uV of shared bias a sample against 115 uV.

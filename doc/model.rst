@@ -3,7 +3,7 @@ Column model
 
 The column model in ``python/dulco/model.py`` follows a photo-charge through the column in fast mode, stage by stage, as the equations of the readout read. The charge lowers the floating diffusion by Q / C_fd, and the pixel follower carries that step to the column line. Each sampling switch leaves its hold node at the column level plus its injection step. When the read starts, each follower source jumps from the idle level that the equalizer leaves to its hold level plus Vsg, and the follower gate couples a small part of that jump back onto its hold. The output followers read both holds as A1, the crowbar shares the charge of the two holds by their capacitances, and the followers read them again as A2. The output is A1 - A2.
 
-The model also gives the readout noise (kT/C of both samples, kT over the series capacitance when the crowbar opens, the column line sampled twice and the followers read four times) and the offsets of a column from the mismatch of its switches, followers and crowbar.
+The model also gives the readout noise (kT/C of both samples, kT over the series capacitance when the crowbar opens, the column line and the shared bias sampled twice and the followers read four times) and the offsets of a column from the mismatch of its switches, followers and crowbar.
 
 Parameters
 ----------
@@ -37,14 +37,14 @@ Every parameter comes from block simulations that the model bench makes at the s
    * - ``hold_capacitance_*``
      - MIM units and extracted wiring of each hold node
      - noise
-   * - ``column_noise``, ``follower_noise``
-     - Column line noise per sample from the pixel and sink devices, and follower stage noise per line and read, both from .noise
+   * - ``column_noise``, ``bias_noise``, ``follower_noise``
+     - Column line noise per sample from the pixel and sink devices, the shared bias's noise per sample from the bias block, its reference and the lumped array, and follower stage noise per line and read, all from .noise
      - noise
    * - ``*_sigma``
      - Spread of each injection step, follower offset and crowbar step over eight readouts with their own mismatch
      - mismatch
 
-The reset branch samples the dark level only, so its injection is one value. The bias block is left out of the column line noise, because 128 columns share it and its noise moves every column of a row alike.
+The reset branch samples the dark level only, so its injection is one value. The shared bias is kept apart from the column line noise, because 128 columns share it and its noise moves every column of a row alike. The model gives it alone as the row noise.
 
 Model bench
 -----------
@@ -68,8 +68,11 @@ It runs the decks in ``benches/model/`` one after another, builds the model, kee
      - Readout core, bus loads and bias, fed by a pixel follower whose floating diffusion is driven to the levels of the pixel run
      - 16 fast rows
    * - ``noise.sp``
-     - The same readout at DC in its sampling and read states
+     - The same readout at DC in its sampling and read states, with the other 127 columns lumped on the bias lines and the floating diffusion held through 1 TOhm made noiseless, so that it floats in band
      - .noise of each state
+   * - ``../noise.sp``
+     - The noise bench's own deck on the run's netlist, for the transistor figure
+     - .noise of the sample, crowbar and read stages
    * - ``mismatch.sp``
      - Eight readouts with their own mismatch at zero signal
      - 3 fast rows
@@ -80,6 +83,19 @@ It runs the decks in ``benches/model/`` one after another, builds the model, kee
 All decks drive the controls with the fast row of the sequencer (39 clocks of 50 ns) through kit buffers, so no run needs the co-simulated sequencer. The first two rows of every deck clear the history of the start and are not measured.
 
 The conversion gain of each side is the least-squares slope of A1 - A2 against photo-charge over the charges of the column run. ``gain_error_pct`` is the absolute error of the model gain against the transistor gain, which the sign-off holds to 2 %, and ``gain_error_signed_pct`` keeps its sign.
+
+Readout noise
+-------------
+
+The model adds the parts of the readout noise as powers, each counted as often as the readout samples it. With T the temperature, k Boltzmann's constant, C_s and C_r the hold capacitances, v_col and v_bias the column line's and the shared bias's noise per sample, and v_f the follower noise per line and read:
+
+.. math::
+
+   v_{out}^2 = \frac{kT}{C_s} + \frac{kT}{C_r} + kT\left(\frac{1}{C_s} + \frac{1}{C_r}\right) + 2 v_{col}^2 + 2 v_{bias}^2 + 4 v_f^2
+
+The third term is kT over the series capacitance of the pair, which the crowbar leaves when it opens. The row noise is the shared bias's part alone, the square root of 2 v_bias^2. For another hold capacitance C, v_col and v_bias scale with the square root of the mean hold capacitance over C, since the hold band-limits the column line, and v_f stays.
+
+You find the transistor figure beside it. The model bench runs the noise bench's deck on its own netlist and sums the three stages as the noise bench does, so the two figures come from the same analyses. ``noise_error_pct`` is the absolute error of the model's readout noise against it, printed with an aim of 10 %, and ``noise_error_signed_pct`` keeps its sign.
 
 Results
 -------
@@ -122,9 +138,17 @@ These figures come from the model bench at each corner. The transistor gain come
      - 2.386, 2.390
      - 1.888, 1.892
    * - Readout noise, model estimate (uV rms)
-     - 203
-     - 183
-     - 232
+     - 270
+     - not run
+     - not run
+   * - Readout noise, transistors (uV rms)
+     - 260
+     - not run
+     - not run
+   * - Row noise, model and transistors (uV rms)
+     - 165, 162
+     - not run
+     - not run
    * - Residual offset sigma, model (mV)
      - 0.058
      - 0.050
@@ -140,7 +164,7 @@ These figures come from the model bench at each corner. The transistor gain come
 
 The hold lift widens the difference of the two holds by 1.4 % at ss_cold, 1.7 % at tt and 1.9 % at ff_hot. Both follower sources idle just above the lower hold, which is the signal hold, so the reset hold is lifted further as the signal grows. A model without the lift would lie that much further below the transistors.
 
-The model's noise estimate at tt lies above the specification's 200 uV. The readout_noise row is judged on the noise bench, not on the model. The model counts 73 uV per sample of column line noise at tt, most of it from the sink's fast leg and the pixel follower, and 76 uV per line and read from the followers and bus loads.
+The noise figures come from one model bench run at tt on the schematic blocks with the extracted core, made after the shared bias joined the model. The other corners were not run since. At tt the model gives 270 uV against the transistors' 260 uV, 3.5 % high. It counts 86 uV per sample of column line noise, most of it from the sink's fast leg and the pixel follower, 117 uV per sample from the shared bias, and 76 uV per line and read from the followers and bus loads. The readout_noise row is judged on the noise bench, not on the model.
 
 Long records
 ------------
@@ -185,7 +209,7 @@ The run recorded below was one ``make model-records`` on the schematic blocks wi
      - 3.36
      - 3.33
 
-At tt and ff_hot the linear range reaches the last charge of the pixel run, 7.15 fC, so the record gives only a lower bound there. The noise record at tt falls from 319 uV with 0.5 pF holds to 206 uV with 2 pF and 167 uV with 8 pF, where the followers' 76 uV per read dominates. The model does not know the settling of the ``shs`` phase, which a larger hold capacitance would slow.
+At tt and ff_hot the linear range reaches the last charge of the pixel run, 7.15 fC, so the record gives only a lower bound there. The noise record at tt, made before the shared bias joined the model, falls from 319 uV with 0.5 pF holds to 206 uV with 2 pF and 167 uV with 8 pF, where the followers' 76 uV per read dominates. The model does not know the settling of the ``shs`` phase, which a larger hold capacitance would slow.
 
 Planted fault
 -------------

@@ -37,7 +37,7 @@ def ideal(**changes):
         follower_a2_signal=line("follower_a2_signal", 1.0, 0.5, 0.1, 0.9),
         follower_a2_reset=line("follower_a2_reset", 1.0, 0.5, 0.1, 0.9),
         crowbar_signal=line("crowbar_signal", 0.0, 0.0, 0.1, 0.9), crowbar_reset=line("crowbar_reset", 0.0, 0.0, 0.1, 0.9),
-        column_noise=50e-6, follower_noise=60e-6,
+        column_noise=50e-6, bias_noise=30e-6, follower_noise=60e-6,
         injection_sigma_signal=0.3e-3, injection_sigma_reset=0.4e-3, follower_sigma_signal=2e-3, follower_sigma_reset=3e-3,
         crowbar_sigma=0.1e-3)
     values.update(changes)
@@ -136,6 +136,14 @@ def test_falling_model_output_has_no_gain():
 
 # Noise
 
+@pytest.mark.parametrize("model_noise, expected", [(220e-6, 10.0), (180e-6, -10.0)])
+def test_noise_error_is_signed_against_the_transistors(model_noise, expected):
+    print(f"model noise {model_noise * 1e6:g} uV against 200 uV")
+    assert model.noise_error_pct(model_noise, 200e-6) == pytest.approx(expected)
+    with pytest.raises(ModelError, match="not positive"):
+        model.noise_error_pct(model_noise, 0.0)
+
+
 def test_ktc_noise_of_one_picofarad():
     print("kT/C on 1 pF at 300 K")
     assert model.ktc_noise(1e-12, TEMPERATURE) == pytest.approx(math.sqrt(KT / 1e-12))
@@ -149,14 +157,15 @@ def test_crowbar_noise_is_kt_over_the_series_capacitance(signal, reset):
 
 
 def test_readout_noise_sums_every_sample():
-    print("readout noise of two samples, the crowbar, two column samples and four follower reads")
-    expected = math.sqrt(2 * KT / 2e-12 + KT / 1e-12 + 2 * 50e-6**2 + 4 * 60e-6**2)
+    print("readout noise of two samples, the crowbar, two column and bias samples and four follower reads")
+    expected = math.sqrt(2 * KT / 2e-12 + KT / 1e-12 + 2 * 50e-6**2 + 2 * 30e-6**2 + 4 * 60e-6**2)
     assert model.readout_noise(ideal()) == pytest.approx(expected)
+    assert model.row_noise(ideal()) == pytest.approx(math.sqrt(2) * 30e-6)
 
 
 def test_readout_noise_against_hold_capacitance():
     print("readout noise with both holds at 4 pF")
-    expected = math.sqrt(2 * KT / 4e-12 + KT / 2e-12 + 2 * 50e-6**2 / 2 + 4 * 60e-6**2)
+    expected = math.sqrt(2 * KT / 4e-12 + KT / 2e-12 + 2 * 50e-6**2 / 2 + 2 * 30e-6**2 / 2 + 4 * 60e-6**2)
     assert model.readout_noise(ideal(), hold_capacitance=4e-12) == pytest.approx(expected)
 
 
@@ -378,3 +387,64 @@ def test_offset_record_counts_columns():
     lines, values = model_records.offsets(ideal())
     assert sum(int(line.split()[2]) for line in lines[1:]) <= values["columns"] == model_records.OFFSET_COLUMNS
     assert values["residual_sigma_mv"] == pytest.approx(model.residual_sigma(ideal()) * 1e3, rel=0.03)
+
+
+# Model bench entry point
+
+def bench_output(tmp_path, monkeypatch, capsys, transistor_scale, noise_scale):
+    """Printed figures of the model bench's main() on block runs with known answers.
+
+    The blocks give the ideal column, the transistor column has transistor_scale times its gain, and the noise
+    bench's analyses give noise_scale times its readout noise."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pixel vdd pd rst rd sel col vss\n.ends\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"),
+                        ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    parameters = ideal()
+    charges = [0.0, 1e-15, 2e-15, 3e-15]
+    gain = model.conversion_gain(parameters, charges)
+
+    # Replace each simulation with its known answer
+    monkeypatch.setattr(model_bench, "pixel_run", lambda runner, vdd: {"fd_signal": [1.2, 1.1], "fd_reset": [1.2, 1.2]})
+    monkeypatch.setattr(model_bench, "core_run", lambda runner, vdd: {})
+    monkeypatch.setattr(model_bench, "noise_run", lambda runner, text: {})
+    monkeypatch.setattr(model_bench, "mismatch_run", lambda runner, vdd: {"residual": 0.1e-3, "raw": 3e-3})
+    monkeypatch.setattr(model_bench, "build", lambda *arguments: parameters)
+    monkeypatch.setattr(model_bench, "column_run", lambda runner, vdd: {
+        "charge": charges, "output": [0.01 + transistor_scale * gain * charge for charge in charges],
+        "fd": [model.fd_voltage(parameters, charge) for charge in charges]})
+    monkeypatch.setattr(model_bench, "transistor_noise", lambda runner, text: {
+        "readout_uv": noise_scale * model.readout_noise(parameters) * 1e6, "row_uv": 40.0})
+
+    assert model_bench.main() == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert (tmp_path / "parameters.json").is_file()
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("transistor_scale, expected", [(1.05, 100 * (1 / 1.05 - 1)), (0.96, 100 * (1 / 0.96 - 1))])
+def test_model_bench_compares_the_gains_on_a_known_answer(tmp_path, monkeypatch, capsys, transistor_scale, expected):
+    print(f"running the model bench's entry point on a transistor gain {transistor_scale} times the model's")
+    values = bench_output(tmp_path, monkeypatch, capsys, transistor_scale, 1.0)
+    assert values["gain_error_signed_pct"] == pytest.approx(expected, rel=1e-5)
+    assert values["gain_error_pct"] == pytest.approx(abs(expected), rel=1e-5)
+    assert values["transistor_gain_uv_per_e"] == pytest.approx(transistor_scale * 0.8 / 10e-15 * model.ELECTRON * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("noise_scale, expected", [(1.25, -20.0), (0.8, 25.0)])
+def test_model_bench_compares_the_noise_on_a_known_answer(tmp_path, monkeypatch, capsys, noise_scale, expected):
+    print(f"running the model bench's entry point on a transistor noise {noise_scale} times the model's")
+    values = bench_output(tmp_path, monkeypatch, capsys, 1.0, noise_scale)
+    assert values["noise_error_signed_pct"] == pytest.approx(expected, rel=1e-5)
+    assert values["noise_error_pct"] == pytest.approx(abs(expected), rel=1e-5)
+    assert values["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert values["row_noise_uv"] == pytest.approx(math.sqrt(2) * 30.0)
+
+
+def test_model_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

@@ -6,6 +6,8 @@
 .include ../../cells/wires/column_sink_wires.spice
 .include ../../cells/wires/column_bias_wires.spice
 .include ../../cells/wires/bus_load_wires.spice
+.include ../../cells/array_load.spice
+.include ../../cells/wires/array_load_wires.spice
 
 * Feed the analog blocks, the bias and the logic from separate sources
 Vdd vdd 0 {vdd}
@@ -17,10 +19,12 @@ Vground vss 0 0
 Ireference vdd_bias ibn 1u
 Rreference vdd_bias ibn 1g
 
-* Hold the floating diffusion at the reset level through 10 kOhm. The model leaves this resistor's noise out,
-* as the real floating diffusion carries only its reset kTC, which the readout noise excludes.
+* Hold the floating diffusion at the reset level through 1 TOhm made noiseless. Its pole lies far below
+* the band, so the floating diffusion floats in band as a released one does, and its gate follows the column
+* through the follower's own capacitances, as in the noise bench.
 Vfd fd_source 0 {reset_level}
-Rfd fd_source pd 10k
+Rfd fd_source pd 1e12 noisy=0
+Xphotodiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=10.24 perim=12.8
 
 * selected pixel on the column line
 Vsel sel_line 0 {vdd}
@@ -50,6 +54,23 @@ Xload_r bus_r vbp colsel_n_line vdd vss bus_load
 Xload_r_wires bus_r vbp colsel_n_line vdd vss bus_load_wires
 Xbus_line_s bus_s vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
 Xbus_line_r bus_r vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+
+* other 127 columns lumped on the shared lines, every row idle but the selected one, so that the bias lines
+* carry the gates and the wiring of the whole array
+Xarray vdd vss vbn vcas vbp
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ sel_line vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ shs_line shr_line cb_line colsel_n_line sink_fast_line
++ array_pd0 array_pd1 array_pd2 array_pd3 array_pd4 array_pd5 array_pd6 array_pd7 array_pd8 array_pd9 array_pd10 array_pd11 array_pd12 array_pd13 array_pd14 array_pd15
++ array_col array_hold_s array_hold_r array_bus_s array_bus_r array_load
+Xarray_wires vdd vss vbn vcas vbp
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ sel_line vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ shs_line shr_line cb_line colsel_n_line sink_fast_line
++ array_pd0 array_pd1 array_pd2 array_pd3 array_pd4 array_pd5 array_pd6 array_pd7 array_pd8 array_pd9 array_pd10 array_pd11 array_pd12 array_pd13 array_pd14 array_pd15
++ array_col array_hold_s array_hold_r array_bus_s array_bus_r array_load_wires
 
 * Give .noise an input to refer to, apart from the circuit
 Vnoise_input noise_input 0 dc 0 ac 1

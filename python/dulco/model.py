@@ -133,8 +133,10 @@ class ColumnParameters:
     crowbar_signal: Curve
     crowbar_reset: Curve
 
-    # noise, rms
+    # noise, rms: the column line per sample from the pixel and sink, the shared bias per sample, and the
+    # followers per line and read
     column_noise: float
+    bias_noise: float
     follower_noise: float
 
     # mismatch, sigma
@@ -161,7 +163,7 @@ class ColumnParameters:
         for name in ("coupling_signal", "coupling_reset"):
             if not 0 <= _finite(getattr(self, name), name) < 0.5:
                 raise ModelError(f"{name} is {getattr(self, name):.4g}, not a coupling ratio between 0 and 0.5")
-        for name in ("column_noise", "follower_noise", "injection_sigma_signal", "injection_sigma_reset",
+        for name in ("column_noise", "bias_noise", "follower_noise", "injection_sigma_signal", "injection_sigma_reset",
                      "follower_sigma_signal", "follower_sigma_reset", "crowbar_sigma"):
             _not_negative(getattr(self, name), name)
 
@@ -296,24 +298,38 @@ def crowbar_noise(capacitance_signal, capacitance_reset, temperature):
 def noise_parts(parameters, hold_capacitance=None):
     """{part: (rms, times sampled)} of the readout noise at A1 - A2, pixel reset kTC excluded.
 
-    With hold_capacitance given, both holds take that value. The column line noise is band-limited by the
-    hold capacitance, so its sampled power scales inversely with it. The follower noise is set by the
-    source capacitor and the bus, so it stays."""
+    With hold_capacitance given, both holds take that value. The column line noise and the shared bias's
+    noise reach the hold through the column line, which the hold capacitance band-limits, so their sampled
+    power scales inversely with it. The follower noise is set by the source capacitor and the bus, so it
+    stays. The bias part is the same in every column of a row, and row_noise gives it alone."""
     signal, reset = parameters.hold_capacitance_signal, parameters.hold_capacitance_reset
-    column = parameters.column_noise
+    column, bias = parameters.column_noise, parameters.bias_noise
     if hold_capacitance is not None:
         hold_capacitance = _positive(hold_capacitance, "hold capacitance")
-        column *= math.sqrt((signal + reset) / 2 / hold_capacitance)
+        scale = math.sqrt((signal + reset) / 2 / hold_capacitance)
+        column, bias = column * scale, bias * scale
         signal = reset = hold_capacitance
     return {"sample_signal": (ktc_noise(signal, parameters.temperature), 1),
             "sample_reset": (ktc_noise(reset, parameters.temperature), 1),
             "crowbar": (crowbar_noise(signal, reset, parameters.temperature), 1),
             "column": (column, 2),
+            "bias": (bias, 2),
             "follower": (parameters.follower_noise, 4)}
 
 
 def readout_noise(parameters, hold_capacitance=None):
     return measure.noise_sum(noise_parts(parameters, hold_capacitance))
+
+
+def row_noise(parameters, hold_capacitance=None):
+    """Part of the readout noise that the shared bias gives alike to every column of a row."""
+    return measure.noise_sum({"bias": noise_parts(parameters, hold_capacitance)["bias"]})
+
+
+def noise_error_pct(model_noise, transistor_noise):
+    """Signed error of the model's readout noise against the transistor figure, in percent of the latter."""
+    transistor_noise = _positive(transistor_noise, "transistor noise")
+    return 100 * (_positive(model_noise, "model noise") - transistor_noise) / transistor_noise
 
 
 # Mismatch

@@ -37,14 +37,18 @@ TIMING_TOLERANCE = 3e-9
 # Refuse photo-charges of successive rows that differ by less than this, since they give no slope
 CHARGE_STEP = 0.1e-15
 
-# Count the pixel and sink as the column line, by instance name. Leave the bias out, because 128 columns share it,
-# so its noise moves every column of a row alike, and a block run lacks the gates of the other 127 sinks on its lines.
+# Count the pixel and sink as the column line, and the bias, its reference and the lumped array as the shared
+# bias, by instance name. The block run carries the other 127 columns on the bias lines, as the column does.
 COLUMN_DEVICE = re.compile(r"\.x(pixel|sink)\.")
+BIAS_DEVICE = re.compile(r"^x(bias|array)\.|^rreference$")
+
+# Run the noise bench's own deck for the transistor figure of the readout noise
+NOISE_BENCH = Path("benches") / "noise.sp"
 NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b.*$|^.*(timestep too small|simulation aborted).*$")
 CAPACITANCE = re.compile(r"(?m)^(@c\.\S+\[capacitance\])\s*=\s*(\S+)\s*$")
 
 # Print these figures as failed when the circuit does not do its job
-FIGURES = ("gain_error_pct", "gain_error_signed_pct")
+FIGURES = ("gain_error_pct", "gain_error_signed_pct", "noise_error_pct")
 
 
 class BenchFailed(Exception):
@@ -103,9 +107,15 @@ class Runner:
         self.supplied = _subckt_names(Path(variables["SIGNOFF_NETLIST"]).read_text(errors="replace"))
         self.cpu = {}
 
-    def run(self, name, output):
+    def run(self, name, output, source=None):
+        """Run a model deck, or with source a bench deck, which gets the run's header and netlist put in front."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text("\n".join(expand(DECKS / f"{name}.sp", self.supplied, self.variables)) + "\n")
+        if source is None:
+            lines = expand(DECKS / f"{name}.sp", self.supplied, self.variables)
+        else:
+            lines = expand(source, self.supplied, self.variables)
+            lines = [lines[0], f".include {self.variables['SIGNOFF_HEADER']}", f".include {self.variables['SIGNOFF_NETLIST']}"] + lines[1:]
+        deck.write_text("\n".join(lines) + "\n")
         print(f"running the {name} deck", flush=True)
 
         # Run ngspice and keep its log
@@ -122,8 +132,9 @@ class Runner:
         if result.returncode != 0 or error:
             raise BenchFailed(f"the {name} deck failed with exit status {result.returncode}: "
                               f"{error[0].strip() if error else 'no message'}")
-        if not (self.folder / output).is_file():
-            raise BenchFailed(f"the {name} deck wrote no {output}")
+        for path in [output] if isinstance(output, str) else output:
+            if not (self.folder / path).is_file():
+                raise BenchFailed(f"the {name} deck wrote no {path}")
         return log
 
 
@@ -241,18 +252,30 @@ def noise_run(runner, netlist_text):
         capacitance[hold] = sum(printed[name] for name in names) + wiring
 
     # Split the devices by stage
-    sample = post.device_noise((runner.folder / "sample_noise.txt").read_text(errors="replace"))
-    read = post.device_noise((runner.folder / "read_noise.txt").read_text(errors="replace"))
+    sample, _ = post.device_noise((runner.folder / "sample_noise.txt").read_text(errors="replace"), "the model's sample list")
+    read, _ = post.device_noise((runner.folder / "read_noise.txt").read_text(errors="replace"), "the model's read list")
     column = [value for name, value in sample.items() if COLUMN_DEVICE.search(name)]
+    bias = [value for name, value in sample.items() if BIAS_DEVICE.search(post.device_path(name))]
     sides = post.core_output_devices(netlist_text)
     follower = [value for name, value in read.items() if post.FOLLOWER_STAGE.search(name)
                 or (post.FLAT_CORE_DEVICE.search(name) and post.FLAT_CORE_DEVICE.search(name)[1] in sides)]
-    if not column or not follower:
-        raise BenchFailed(f"the noise deck lists {len(column)} column devices and {len(follower)} follower devices")
-    stage = measure.noise_sum({str(k): (value, 1) for k, value in enumerate(follower)})
+    if not column or not bias or not follower:
+        raise BenchFailed(f"the noise deck lists {len(column)} column devices, {len(bias)} bias devices "
+                          f"and {len(follower)} follower devices")
+    root_sum = lambda values: measure.noise_sum({str(k): (value, 1) for k, value in enumerate(values)})
     return {"hold_capacitance_signal": capacitance["hold_s"], "hold_capacitance_reset": capacitance["hold_r"],
-            "column_noise": measure.noise_sum({str(k): (value, 1) for k, value in enumerate(column)}),
-            "follower_noise": stage / math.sqrt(2)}
+            "column_noise": root_sum(column), "bias_noise": root_sum(bias), "follower_noise": root_sum(follower) / math.sqrt(2)}
+
+
+def transistor_noise(runner, netlist_text):
+    """Readout and row noise of the transistor column from the noise bench's own analyses on this run's netlist."""
+    outputs = list(post.STAGE_FILES.values())
+    runner.run("readout_noise", outputs, source=NOISE_BENCH)
+    stages = {stage: (runner.folder / name).read_text(errors="replace") for stage, name in post.STAGE_FILES.items()}
+    deck = (runner.folder / "readout_noise.sp").read_text(errors="replace")
+    values, _, table = post.noise_figures(stages, [deck, netlist_text], netlist_text)
+    (runner.folder / "readout_noise_devices.txt").write_text("\n".join(table) + "\n")
+    return values
 
 
 def mismatch_run(runner, vdd):
@@ -329,7 +352,7 @@ def build(corner, temperature, pixel, core, noise, mismatch):
         follower_a2_reset=Curve(tuple(after_reset), tuple(core["bus_r_a2"]), "follower_a2_reset"),
         crowbar_signal=Curve(tuple(shared), tuple(after_signal - shared), "crowbar_signal"),
         crowbar_reset=Curve(tuple(shared), tuple(after_reset - shared), "crowbar_reset"),
-        column_noise=noise["column_noise"], follower_noise=noise["follower_noise"],
+        column_noise=noise["column_noise"], bias_noise=noise["bias_noise"], follower_noise=noise["follower_noise"],
         injection_sigma_signal=mismatch["injection_signal"], injection_sigma_reset=mismatch["injection_reset"],
         follower_sigma_signal=mismatch["follower_signal"], follower_sigma_reset=mismatch["follower_reset"],
         crowbar_sigma=mismatch["crowbar"])
@@ -388,6 +411,13 @@ def run(folder, environment):
         print(f"{charge * 1e15:>10.4f} {measured * 1e3:>14.3f} {model.output(parameters, charge) * 1e3:>10.3f} "
               f"{fd:>8.4f} {model.fd_voltage(parameters, charge):>10.4f}")
 
+    # Compare the model's readout noise with the noise bench's analyses of the transistor column
+    bench = transistor_noise(runner, netlist_text)
+    model_noise = model.readout_noise(parameters)
+    noise_error = model.noise_error_pct(model_noise, bench["readout_uv"] * 1e-6)
+    print(f"readout noise: model {model_noise * 1e6:.2f} uV, transistors {bench['readout_uv']:.2f} uV; "
+          f"row noise: model {model.row_noise(parameters) * 1e6:.2f} uV, transistors {bench['row_uv']:.2f} uV")
+
     low, high = min(column["charge"]), max(column["charge"])
     fd_low, fd_high = model.fd_voltage(parameters, high), model.fd_voltage(parameters, low)
     return {"gain_error_pct": abs(error), "gain_error_signed_pct": error,
@@ -400,8 +430,11 @@ def run(folder, environment):
             "injection_reset_fc": model.injection_charge(parameters.injection_reset, parameters.hold_capacitance_reset) * 1e15,
             "hold_capacitance_signal_pf": parameters.hold_capacitance_signal * 1e12,
             "hold_capacitance_reset_pf": parameters.hold_capacitance_reset * 1e12,
-            "readout_noise_uv": model.readout_noise(parameters) * 1e6,
-            "column_noise_uv": parameters.column_noise * 1e6, "follower_noise_uv": parameters.follower_noise * 1e6,
+            "readout_noise_uv": model_noise * 1e6, "transistor_readout_noise_uv": bench["readout_uv"],
+            "noise_error_pct": abs(noise_error), "noise_error_signed_pct": noise_error,
+            "row_noise_uv": model.row_noise(parameters) * 1e6, "transistor_row_noise_uv": bench["row_uv"],
+            "column_noise_uv": parameters.column_noise * 1e6, "bias_noise_uv": parameters.bias_noise * 1e6,
+            "follower_noise_uv": parameters.follower_noise * 1e6,
             "residual_sigma_mv": model.residual_sigma(parameters) * 1e3, "raw_sigma_mv": model.raw_sigma(parameters) * 1e3,
             "readouts_residual_sigma_mv": mismatch["residual"] * 1e3, "readouts_raw_sigma_mv": mismatch["raw"] * 1e3,
             "cpu_s": sum(runner.cpu.values())}
