@@ -131,3 +131,23 @@ Readout noise was taken with the column at ground
 The noise bench sets every control line at a DC level, and no pixel is reset in a DC operating point. The selected floating diffusion therefore sat at the photodiode's leakage level, about 0.06 V, with the pixel follower off and the column line and ``hold_s`` at ground. The 170 uV that the bench gave did not come from a working column. The bench now holds that floating diffusion near its reset level (vdd - 0.6 V, the column just under its dark level) through 1 TOhm made noiseless, and gives 260 uV at tt against the limit of 200 uV. The sample stage rose from 39 uV to 144 uV. The shared bias (the input, copy and vbn diodes, about 113 uV together), the sink's fast leg (66 uV) and the pixel follower (46 uV) lead it. The follower stage stays at 107 uV.
 
 Two trials were run on copies of the bench at tt, and neither is in the design. With 29 pF of MIM from ``vbn`` to vss the bias share fell to about 62 uV, the sample stage to 110 uV and the total to 224 uV. With the sink mirror and its diode also at L 2 instead of 0.5, the sample stage gave 93 uV and the total 208 uV. A third trial also doubled each follower's source capacitor to 1 pF in the extracted netlist. The follower stage moved only from 107 uV to 104 uV, since its noise is not limited by the source node, and the total was 205 uV. Reaching the limit with margin needs a lower-noise follower stage as well as a quieter sink and bias, which is not done yet, so the row is on the list of open items.
+
+The follower stage needed a capacitor on the bus side
+-----------------------------------------------------
+
+The follower stage gave 107 uV a read at tt, 20 uV over its budget, and a larger source capacitor did not help (see the note above). Most of its noise comes from the column switch and the follower, and it reaches the bus through the switch, where only 0.7 pF of wire and next-stage input limit its band. Each bus line now carries 0.5 pF of MIM in its bus load, outside the drawn core. With the bus loads of the next note, the noise bench at tt gives 88.2 uV a read (schematic blocks, extracted core), of which the bus loads give 33.4 uV a line.
+
+The capacitor slows the read. The worst A1 is a dark row read right after a full-scale row, where the bus must rise by about 0.35 V. The bus loads now draw 8 uA a line instead of 5 uA (7.5 uA at ss_cold), which gives the follower 97 uS at ss_cold. The follower runs near strong inversion there, so 140 uS would need about 15 uA a line, and the fast-mode current would pass its 10 uA limit. A copy of the column deck at ss_cold, not a committed bench, pauses the sequencer clock for 2 us inside a fast read and compares A1 - A2 at the normal strobe instant with the value held open. The A1 strobe falls 200 ns after ``colsel_n``. A1 lies 0.018 mV from its held value for a dark row after a full-scale row and 0.096 mV for a full-scale row after a dark one, and A2 lies 0.003 mV from its held value. At 160 ns the two A1 errors were still 0.09 mV and 0.66 mV.
+
+The vbp kick depended on the idle bus level
+-------------------------------------------
+
+With 15 load units of W 0.5 L 4 (7.5 uA a line) the shared ``vbp`` line still lay 20.2 mV (fast) and 7.3 mV (low power) from its level between reads at the A2 strobe (current bench at tt, schematic). Between reads each cut load equalizes its source with the floating bus, so its units keep a channel whose charge follows the idle bus level. That level differs between the modes (1.29 V in fast mode and 1.41 V in low-power mode at tt) and with the signal, so the gate charge that the read start takes from ``vbp`` differs too. The read-start kick on ``vbp`` was 28 mV more positive in fast mode than in low-power mode, and no count of balance units can cancel both.
+
+Three attempts on copies of the current bench at tt (fast and low-power figures at the A2 strobe):
+
+- Balance units alone, with the W 0.5 L 4 load units. Seven, about 8.4 and nine balance units gave 33.4 and 7.3 mV, 20.2 and 7.3 mV, and 7.2 and 20.1 mV. One balance unit moves the kick by about 20 mV.
+- Load units at L 2 (eight of W 0.5 L 2 at 1 uA). The mode difference fell to 11 mV. Four and five balance units of L 2 gave 9.4 and 2.5 mV, and 2.1 and 4.7 mV.
+- Load units at L 1 (four of W 0.5 L 1 at 2 uA, with a diode of ten such units at 20 uA). The units' gate area falls fifteenfold, so the mode difference fell to about 3 mV. Two balance units of L 1 and one of L 0.35 gave 0.76 and 0.90 mV with 16 squares of decoupling. With 8 squares they gave 0.63 and 0.65 mV, and with 4 squares 0.36 and 0.29 mV, since the line then recovers about twice as fast from a larger kick.
+
+The design takes the last one. The current bench gives ``vbp_settled_mv`` of 0.24 mV at tt, 0.29 mV at ss_cold and 0.12 mV at ff_hot (schematic blocks, extracted core). The load units' noise is mostly thermal, which depends on their gm and not on their area, so the short units cost 1.8 uV a line. The diode's replica of the cut switch is W 5, so that it drops as much at 20 uA as a load's W 2 switch at 8 uA.
