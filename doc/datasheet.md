@@ -16,7 +16,7 @@ The pixel follower drives the column line, which a cascoded current sink loads. 
  sequencer ── kit buffers ── rst[15:0] rd[15:0] sel[15:0] shs shr cb colsel_n sink_fast
 ```
 
-In low-power mode the sink draws 0.4 uA, and `sink_fast` switches a second leg of 4.0 uA in for fast mode and for every pixel reset. Each bus line has a 5 uA PMOS load that conducts only while its column is read. One bias block serves 128 columns from a 1 uA reference current. The sequencer is synchronous logic that runs from a 20 MHz clock.
+In low-power mode the sink draws 0.4 uA, and `sink_fast` switches a second leg of 4.0 uA in for fast mode and for every pixel reset. Each bus line has an 8 uA PMOS load that conducts only while its column is read, and 0.5 pF of MIM that band-limits the follower stage. One bias block serves 128 columns from a 1 uA reference current. The sequencer is synchronous logic that runs from a 20 MHz clock.
 
 The readout core holds both hold branches, the crowbar switch, both output followers and an equalizer between the follower sources. It is drawn in Magic from the kit's device generators and is 20 um wide and 226.4 um tall, so it fits the pitch of two 10 um pixel columns read at the top and the bottom of the array. Each hold capacitor is four 0.5 pF units, placed ABBA BAAB in one column so that both branches share a centroid. The picture lies on its side, with the top of the core at its left end.
 
