@@ -135,7 +135,7 @@ Two trials were run on copies of the bench at tt, and neither is in the design. 
 The follower stage needed a capacitor on the bus side
 -----------------------------------------------------
 
-The follower stage gave 107 uV a read at tt, 20 uV over its budget, and a larger source capacitor did not help (see the note above). Most of its noise comes from the column switch and the follower, and it reaches the bus through the switch, where only 0.7 pF of wire and next-stage input limit its band. Each bus line now carries 0.5 pF of MIM in its bus load, outside the drawn core. With the bus loads of the next note, the noise bench at tt gives 88.2 uV a read (schematic blocks, extracted core), of which the bus loads give 33.4 uV a line.
+The follower stage gave 107 uV a read at tt, 20 uV over its budget, and a larger source capacitor did not help (see the note above). Most of its noise comes from the column switch and the follower, and it reaches the bus through the switch, where only 0.7 pF of wire and next-stage input limit its band. Each bus line now carries 0.5 pF of MIM in its bus load, outside the drawn core. With the bus loads of the next note, the noise bench at tt gives 88.2 uV a read (schematic blocks, extracted core), of which the bus loads give 33.4 uV a line. With fifteen W 0.5 L 4 load units at 7.5 uA and the same capacitor it gave 87.1 uV. A trial with 0.7 pF on each line gave 82.6 uV, and its A1 settling at ss_cold was not run.
 
 The capacitor slows the read. The worst A1 is a dark row read right after a full-scale row, where the bus must rise by about 0.35 V. The bus loads now draw 8 uA a line instead of 5 uA (7.5 uA at ss_cold), which gives the follower 97 uS at ss_cold. The follower runs near strong inversion there, so 140 uS would need about 15 uA a line, and the fast-mode current would pass its 10 uA limit. A copy of the column deck at ss_cold, not a committed bench, pauses the sequencer clock for 2 us inside a fast read and compares A1 - A2 at the normal strobe instant with the value held open. The A1 strobe falls 200 ns after ``colsel_n``. A1 lies 0.018 mV from its held value for a dark row after a full-scale row and 0.096 mV for a full-scale row after a dark one, and A2 lies 0.003 mV from its held value. At 160 ns the two A1 errors were still 0.09 mV and 0.66 mV.
 
