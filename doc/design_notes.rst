@@ -137,7 +137,7 @@ The follower stage needed a capacitor on the bus side
 
 The follower stage gave 107 uV a read at tt, 20 uV over its budget, and a larger source capacitor did not help (see the note above). Most of its noise comes from the column switch and the follower, and it reaches the bus through the switch, where only 0.7 pF of wire and next-stage input limit its band. Each bus line now carries 0.5 pF of MIM in its bus load, outside the drawn core. With the bus loads of the next note, the noise bench at tt gives 88.2 uV a read (schematic blocks, extracted core), of which the bus loads give 33.4 uV a line. With fifteen W 0.5 L 4 load units at 7.5 uA and the same capacitor it gave 87.1 uV. A trial with 0.7 pF on each line gave 82.6 uV, and its A1 settling at ss_cold was not run.
 
-The capacitor slows the read. The worst A1 is a dark row read right after a full-scale row, where the bus must rise by about 0.35 V. The bus loads now draw 8 uA a line instead of 5 uA (7.5 uA at ss_cold), which gives the follower 97 uS at ss_cold. The follower runs near strong inversion there, so 140 uS would need about 15 uA a line, and the fast-mode current would pass its 10 uA limit. A copy of the column deck at ss_cold, not a committed bench, pauses the sequencer clock for 2 us inside a fast read and compares A1 - A2 at the normal strobe instant with the value held open. The A1 strobe falls 200 ns after ``colsel_n``. A1 lies 0.018 mV from its held value for a dark row after a full-scale row and 0.096 mV for a full-scale row after a dark one, and A2 lies 0.003 mV from its held value. At 160 ns the two A1 errors were still 0.09 mV and 0.66 mV.
+The capacitor slows the read. The worst A1 is a dark row read right after a full-scale row, where the bus pair must swing by about 0.35 V. The bus loads now draw 8 uA a line instead of 5 uA (7.5 uA at ss_cold), which gives the follower 97 uS at ss_cold. The follower runs near strong inversion there, so 140 uS would need about 15 uA a line, and the fast-mode current would pass its 10 uA limit. A copy of the column deck at ss_cold, not a committed bench, pauses the sequencer clock for 2 us inside a fast read and compares A1 - A2 at the normal strobe instant with the value held open. The A1 strobe falls 200 ns after ``colsel_n``. A1 lies 0.018 mV from its held value for a dark row after a full-scale row and 0.096 mV for a full-scale row after a dark one, and A2 lies 0.003 mV from its held value. At 160 ns the two A1 errors were still 0.09 mV and 0.66 mV.
 
 The vbp kick depended on the idle bus level
 -------------------------------------------
@@ -148,6 +148,6 @@ Three attempts on copies of the current bench at tt (fast and low-power figures 
 
 - Balance units alone, with the W 0.5 L 4 load units. Seven, about 8.4 and nine balance units gave 33.4 and 7.3 mV, 20.2 and 7.3 mV, and 7.2 and 20.1 mV. One balance unit moves the kick by about 20 mV.
 - Load units at L 2 (eight of W 0.5 L 2 at 1 uA). The mode difference fell to 11 mV. Four and five balance units of L 2 gave 9.4 and 2.5 mV, and 2.1 and 4.7 mV.
-- Load units at L 1 (four of W 0.5 L 1 at 2 uA, with a diode of ten such units at 20 uA). The units' gate area falls fifteenfold, so the mode difference fell to about 3 mV. Two balance units of L 1 and one of L 0.35 gave 0.76 and 0.90 mV with 16 squares of decoupling. With 8 squares they gave 0.63 and 0.65 mV, and with 4 squares 0.36 and 0.29 mV, since the line then recovers about twice as fast from a larger kick.
+- Load units at L 1 (four of W 0.5 L 1 at 2 uA, with a diode of ten such units at 20 uA). The units' gate area falls fifteenfold, so the mode difference fell to about 3 mV. Two balance units of L 1 and one of L 0.35 gave 0.76 and 0.90 mV with 16 squares of decoupling. With 8 squares they gave 0.63 and 0.65 mV, and with 4 squares 0.36 and 0.29 mV, since the line then recovers faster from a larger kick.
 
 The design takes the last one. The current bench gives ``vbp_settled_mv`` of 0.24 mV at tt, 0.29 mV at ss_cold and 0.12 mV at ff_hot (schematic blocks, extracted core). The load units' noise is mostly thermal, which depends on their gm and not on their area, so the short units cost 1.8 uV a line. The diode's replica of the cut switch is W 5, so that it drops as much at 20 uA as a load's W 2 switch at 8 uA.
