@@ -13,8 +13,10 @@
 .param window_first_after=0
 .param window_last_after=9
 
-* Hold a sample phase open ten times longer by pausing the clock for nine times its length
-.param low_power_pause={9*88*clock_period}
+* Hold a sample phase open by pausing the clock, a low-power phase four times its length and a fast
+* phase ten times. The low-power phase settles in about a fifth of its own 4.4 us, and its pauses
+* would otherwise take most of the run.
+.param low_power_pause={3*88*clock_period}
 .param fast_pause={9*11*clock_period}
 
 * Set the rows of the second pass. Each full-scale row that counts follows a dark row, so its signal

@@ -161,9 +161,9 @@ def linearity(folder, vdd):
             "dark_column_v": reads[0].col}
 
 
-# Sample phases up to 1.5 times the mode's shortest are normal, from 5 times on they are held open
+# Sample phases up to 1.5 times the mode's shortest are normal, from 3 times on they are held open
 NORMAL_STRETCH = 1.5
-OPEN_STRETCH = 5.0
+OPEN_STRETCH = 3.0
 SAMPLE_LIMIT = 1e-3
 
 # A held-open value counts as settled when it moves less than a fifth of the sample limit over the second half of its

@@ -133,7 +133,7 @@ Min and max are the least and the greatest figure of the three corners, and typ 
 | Logic supply's share of the column current, low-power mode | 2.22 (ss_cold) | 2.32 | 2.41 (ff_hot) | % | none | 5d36fb5, extracted core |
 | Logic supply's share of the column current, fast mode | 2.30 (ss_cold) | 2.37 | 2.44 (ff_hot) | % | none | 5d36fb5, extracted core |
 
-The row cycle is a count of clocks, so it is the same at every corner. What the corners change is how close each held sample lies to its settled value, which is the same pixel charge sampled with a phase ten times longer. The supply current counts the analog supply of the column with its two bus loads and one 128th of the shared bias, averaged over whole rows. Its limit holds at typical, and the figures at the other two corners are printed only. The low-power current misses the stretch target of 1 uA.
+The row cycle is a count of clocks, so it is the same at every corner. What the corners change is how close each held sample lies to its settled value, which is the same pixel charge sampled with the phase held open, four times its length in low-power mode and ten times in fast mode. The supply current counts the analog supply of the column with its two bus loads and one 128th of the shared bias, averaged over whole rows. Its limit holds at typical, and the figures at the other two corners are printed only. The low-power current misses the stretch target of 1 uA.
 
 The column's behaviour across rows and modes is held to rows of the project's own. These ran at tt, except the idle bus load and the `vbp` rows, which ran at every corner.
 
