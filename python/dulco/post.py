@@ -26,6 +26,7 @@ FIGURES = {
     "current": ["lp_ua", "fast_ua", "vbp_step_mv", "idle_load_ua"],
     "noise": ["readout_uv"],
     "supply": ["analog_v_per_v", "bias_v_per_v", "reset_v_per_v", "logic_v_per_v"],
+    "startup": ["bias_us", "vbn_us", "vcas_us", "vbn_v", "vcas_v"],
 }
 
 
@@ -731,6 +732,71 @@ def supply(folder, vdd):
         values[f"{name}_drift_mv"] = drift * 1e3
         print(f"{name:>8} {size * 1e3:>8.3f} {time * 1e6:>9.4f} {change * 1e3:>10.4f} {drift * 1e3:>9.4f} {change / size:>9.4f}")
     return values
+
+
+# Lines of the start-up bench and the window each must reach and keep
+STARTUP_LINES = ("vbn", "vcas")
+STARTUP_SUPPLY = "v(vdd_bias)"
+STARTUP_WINDOW = 1e-3
+
+# The bias supply has started when it passes this share of its final level
+STARTUP_SUPPLY_SHARE = 0.01
+
+# Each line must move by less than a tenth of its window over the run's last 20 us, so its last value is
+# its final level
+STARTUP_FLAT_TIME = 20e-6
+STARTUP_FLAT_SPAN = 0.1e-3
+
+
+def _settled_at(waves, name, window, flat_start):
+    """Last instant at which a line lies outside its window about its level at the end of the run."""
+    values = waves[name]
+    final = values[-1]
+    outside = np.nonzero(np.abs(values - final) > window)[0]
+    if not outside.size:
+        raise MeasureFailed(f"{name} never leaves {window * 1e3:g} mV of its final {final:.4f} V, so it never started up")
+    last = outside[-1]
+    if waves.time[last + 1] > flat_start:
+        raise MeasureFailed(f"{name} is still outside {window * 1e3:g} mV of its final level at "
+                            f"{waves.time[last] * 1e6:.3f} us, inside the run's flat end")
+
+    # Interpolate to the edge of the window that the line crosses last
+    edge = final + np.sign(values[last] - final) * window
+    start, end = values[last] - edge, values[last + 1] - edge
+    share = start / (start - end)
+    return float(waves.time[last] + share * (waves.time[last + 1] - waves.time[last]))
+
+
+def startup(folder, vdd):
+    """Time from power-up until the sinks' bias lines vbn and vcas both lie within 1 mV of their final levels.
+
+    Power-up is the instant at which the bias supply first passes 1 % of its final level. A line's final level is
+    its last value, which counts only where the line moves by less than 0.1 mV over the run's last 20 us."""
+    waves = Waves.read(folder / "waves.txt")
+    supply = waves[STARTUP_SUPPLY]
+    if not abs(supply[-1] - vdd) <= 0.01 * vdd:
+        raise WaveError(f"startup: the bias supply ends at {supply[-1]:.4f} V, not at the {vdd:g} V of the corner")
+    if not supply[0] < STARTUP_SUPPLY_SHARE * supply[-1]:
+        raise WaveError(f"startup: the bias supply starts at {supply[0]:.4f} V, already on")
+    power_up = waves.crossings(STARTUP_SUPPLY, STARTUP_SUPPLY_SHARE * supply[-1], "rise")[0]
+
+    # Check that every line lies flat at the end of the run
+    flat_start = waves.time[-1] - STARTUP_FLAT_TIME
+    if not flat_start > power_up:
+        raise WaveError(f"startup: the run ends {(waves.time[-1] - power_up) * 1e6:.3f} us after power-up, "
+                        f"within its {STARTUP_FLAT_TIME * 1e6:g} us flat end")
+    flat = waves.time >= flat_start
+    values = {}
+    for name in STARTUP_LINES:
+        span = np.ptp(waves[name][flat])
+        if not span <= STARTUP_FLAT_SPAN:
+            raise MeasureFailed(f"{name} moves by {span * 1e3:.4f} mV over the last {STARTUP_FLAT_TIME * 1e6:g} us, "
+                                f"more than {STARTUP_FLAT_SPAN * 1e3:g} mV, so the run ends before it settles")
+        values[f"{name}_us"] = (_settled_at(waves, name, STARTUP_WINDOW, flat_start) - power_up) * 1e6
+        values[f"{name}_v"] = float(waves[name][-1])
+        print(f"{name}: final {values[f'{name}_v']:.4f} V, within {STARTUP_WINDOW * 1e3:g} mV from "
+              f"{values[f'{name}_us']:.3f} us after power-up")
+    return {"bias_us": max(values[f"{name}_us"] for name in STARTUP_LINES)} | values
 
 
 def main(argv=None):
