@@ -131,3 +131,23 @@ Readout noise was taken with the column at ground
 The noise bench sets every control line at a DC level, and no pixel is reset in a DC operating point. The selected floating diffusion therefore sat at the photodiode's leakage level, about 0.06 V, with the pixel follower off and the column line and ``hold_s`` at ground. The 170 uV that the bench gave did not come from a working column. The bench now holds that floating diffusion near its reset level (vdd - 0.6 V, the column just under its dark level) through 1 TOhm made noiseless, and gives 260 uV at tt against the limit of 200 uV. The sample stage rose from 39 uV to 144 uV. The shared bias (the input, copy and vbn diodes, about 113 uV together), the sink's fast leg (66 uV) and the pixel follower (46 uV) lead it. The follower stage stays at 107 uV.
 
 Two trials were run on copies of the bench at tt, and neither is in the design. With 29 pF of MIM from ``vbn`` to vss the bias share fell to about 62 uV, the sample stage to 110 uV and the total to 224 uV. With the sink mirror and its diode also at L 2 instead of 0.5, the sample stage gave 93 uV and the total 208 uV. A third trial also doubled each follower's source capacitor to 1 pF in the extracted netlist. The follower stage moved only from 107 uV to 104 uV, since its noise is not limited by the source node, and the total was 205 uV. Reaching the limit with margin needs a lower-noise follower stage as well as a quieter sink and bias, which is not done yet, so the row is on the list of open items.
+
+The shared bias made row noise
+------------------------------
+
+The noise bench with every device's part printed gave 115 uV a sample from the shared bias diodes, which is the same in all 128 columns of a row and shows as row noise. ``vbn`` and ``vcas`` are now each low-passed through 85 kOhm of the kit's res_high_po into 29 pF of MIM, with every sink's gates on the filtered side. Those gates add about 21 pF on ``vbn``, so its time constant is about 5 us (a corner near 30 kHz), and ``vcas`` settles with about 4 us. In a copy of the noise bench at tt that prints each device of the sample stage (extracted core), the bias part fell to 9.2 uV a sample, and the filter resistor on ``vbn`` gives 2.9 uV of it, so the poly resistor's noise is in the figure. The high poly was chosen over res_xhigh_po, which loses its temperature coefficient in ngspice and can give a false operating point. The cost is a slow start: the start-up bench at tt gives 29.5 us from power-up until both lines stay within 1 mV, ``vcas`` being the slower.
+
+Longer sink units alone left the sink noisy
+-------------------------------------------
+
+The sink's mirror units were drawn at W 3.2 L 1 instead of W 1.6 L 0.5, the same W/L with four times the area, which cut the flicker part of the fast leg from 42 uV to 23 uV a sample. Its thermal part, 54 uV, did not move, since a sink in weak inversion gives the shot noise of its current whatever its size, and a trial without degeneration still gave 62 uV a sample for the sink against the budget of 50 uV. Each leg now drops 20 mV across high poly units of 4.7 kOhm (one on the fast leg, ten in series on the slow leg, one in the ``vbn`` diode so that it still copies the fast leg), which brings the sink to 47 uV a sample at tt. The resistors' own noise is part of that figure, about 24 uV of the fast leg's 45 uV. The cascode bias was left where it was, so the mirror keeps about 0.11 V across its drain and the column's lowest level does not rise much. The linearity bench at ss_cold gives a linear range of 349 mV (376 mV before) and a dark column of 0.457 V (0.466 V before).
+
+The fast legs kicked the filtered bias lines
+--------------------------------------------
+
+With ``vbn`` and ``vcas`` filtered, the settling bench at tt failed. Its rows after a change to fast mode lay 9 to 12 mV from their settled values, and the held-open fast rows were still moving by 3.2 mV over half a phase. When ``sink_fast`` rises, the fast legs of all 128 columns go from an empty drain to 4 uA. Their gate charge lifted ``vbn`` by 24 mV, and the cascodes, whose current rises elevenfold, pulled ``vcas`` down by 12 mV. A trial on a copy of the start-up bench at tt, with row 0 selected and its floating diffusions held, showed the column line 14 mV off 1 us after the change and about 20 us to recover, since the charge can only leave through the 5 us filters. Smaller W 1.6 L 0.5 units still kicked ``vbn`` by 7 mV. The column now carries balance units for the 128 columns. Two W 2.95 L 1 units a column sit on ``vbn`` with their source and drain on the inverse of ``sink_fast``, so their channel forms as the legs' channels change, and one W 1 L 1 unit a column sits on ``vcas`` with its source and drain on ``sink_fast``. In the same trial the kicks fell to 0.2 mV on ``vbn`` and 0.5 mV on ``vcas`` at tt, and to at most 1.6 mV and 1.0 mV at ss_cold and ff_hot.
+
+The filtered bias lines still differ between the modes
+------------------------------------------------------
+
+With the balance units the settling bench at tt still fails, and this is open. The first low-power row after fast mode lies 2.5 mV from its settled value, the fast rows 1.1 mV and 9.4 mV, and the held-open fast rows move by 0.50 mV over half a phase against 0.2 mV. The first fast row after low-power mode now lies within 0.35 mV. The likely cause is that every column line in the array falls to ground twice a row, for the flush and for the read with ``sel`` low, and the sinks then leave saturation and kick both lines as the fast legs did. Those kicks repeat every row, so each mode has its own mean level on ``vbn`` and ``vcas``, and the lines walk between the two levels with their 5 us time constant for some rows after each mode change. A fix must keep the sinks' gate charge steady while the column line is down, or give the two modes the same share of such time in a row.
