@@ -150,4 +150,4 @@ With ``vbn`` and ``vcas`` filtered, the settling bench at tt failed. Its rows af
 The filtered bias lines still differ between the modes
 ------------------------------------------------------
 
-With the balance units the settling bench at tt still fails, and this is open. The first low-power row after fast mode lies 2.5 mV from its settled value, the fast rows 1.1 mV and 9.4 mV, and the held-open fast rows move by 0.50 mV over half a phase against 0.2 mV. The first fast row after low-power mode now lies within 0.35 mV. The likely cause is that every column line in the array falls to ground twice a row, for the flush and for the read with ``sel`` low, and the sinks then leave saturation and kick both lines as the fast legs did. Those kicks repeat every row, so each mode has its own mean level on ``vbn`` and ``vcas``, and the lines walk between the two levels with their 5 us time constant for some rows after each mode change. A fix must keep the sinks' gate charge steady while the column line is down, or give the two modes the same share of such time in a row.
+With the balance units the settling bench at tt still fails, and this is open. The first low-power row after fast mode lies 2.5 mV from its settled value, the fast rows 1.1 mV and 9.4 mV, and the held-open fast rows move by 0.50 mV over half a phase against 0.2 mV. The first fast row after low-power mode now lies within 0.35 mV. The likely cause is that every column line in the array falls to ground twice a row, for the flush and for the read with ``sel`` low, and the sinks then leave saturation and kick both lines as the fast legs did. Those kicks repeat every row, so each mode has its own mean level on ``vbn`` and ``vcas``, and the lines walk between the two levels with their 5 us time constant for some rows after each mode change. A fix must keep the sinks' gate charge steady while the column line is down, or give the two modes the same share of such time in a row. The column bench at tt with the balance units meets its rows (first zero-charge row after a mode change 0.29 mV, reset history 0.68 mV, transfer error 0.53 %), so the walk shows in the settling bench's full-scale rows and held-open references, which it compares at 1 mV.
