@@ -87,7 +87,7 @@ Xarray_wires vdd vss vbn vcas vbp
 + array_col array_hold_s array_hold_r array_bus_s array_bus_r array_load_wires
 
 * lines across the array and the bus wiring
-Xcolumn_wires rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15 rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15 sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15 shs_line shr_line cb_line colsel_n_line sink_fast_line sink_fast_n_line bus_s bus_r vss column_wires
+Xcolumn_wires rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15 rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15 sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15 shs_line shr_line cb_line colsel_n_line sink_fast_line bus_s bus_r vss column_wires
 
 * column control drivers
 * Drive the lines shared by all 128 columns with buf_8.
@@ -96,18 +96,5 @@ Xdrive_shr shr vss vss vdd_logic vdd_logic shr_line sky130_fd_sc_hd__buf_8
 Xdrive_cb cb vss vss vdd_logic vdd_logic cb_line sky130_fd_sc_hd__buf_8
 Xdrive_colsel_n colsel_n vss vss vdd_logic vdd_logic colsel_n_line sky130_fd_sc_hd__buf_8
 Xdrive_sink_fast sink_fast vss vss vdd_logic vdd_logic sink_fast_line sky130_fd_sc_hd__buf_8
-
-* Balance the charge that the fast legs of all 128 sinks move on the filtered bias lines when they switch.
-* Without it the legs kick vbn up by about 24 mV and vcas down by about 12 mV at every change of sink_fast,
-* and both lines take about 20 us to recover through their 5 us filters. The units are lumped for all
-* 128 columns, since the charge lands on lines that they share.
-* vbn balance line, the inverse of sink_fast
-Xdrive_sink_fast_n sink_fast vss vss vdd_logic vdd_logic sink_fast_n_line sky130_fd_sc_hd__inv_8
-
-* vbn balance, two W 2.95 L 1 units a column whose channel forms as the legs' falls, within 1.6 mV at every corner
-Xbalance_vbn sink_fast_n_line vbn sink_fast_n_line vss sky130_fd_pr__nfet_01v8 W=2.95 L=1 nf=1 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 m=256
-
-* vcas balance, one W 1 L 1 unit a column whose channel empties as the cascodes take the fast current, within 1 mV
-Xbalance_vcas sink_fast_line vcas sink_fast_line vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128
 
 .ends column

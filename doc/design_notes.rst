@@ -157,22 +157,13 @@ Three attempts on copies of the current bench at tt (fast and low-power figures 
 
 The design takes the last one. The current bench gives ``vbp_settled_mv`` of 0.24 mV at tt, 0.29 mV at ss_cold and 0.12 mV at ff_hot (schematic blocks, extracted core). The load units' noise is mostly thermal, which depends on their gm and not on their area, so the short units cost 1.8 uV a line. The diode's replica of the cut switch is W 5, so that it drops as much at 20 uA as a load's W 2 switch at 8 uA.
 
-The shared bias made row noise
-------------------------------
-
-The noise bench with every device's part printed gave 115 uV a sample from the shared bias diodes, which is the same in all 128 columns of a row and shows as row noise. ``vbn`` and ``vcas`` are now each low-passed through 85 kOhm of the kit's res_high_po into 29 pF of MIM, with every sink's gates on the filtered side. Those gates add about 21 pF on ``vbn``, so its time constant is about 5 us (a corner near 30 kHz), and ``vcas`` settles with about 4 us. In a copy of the noise bench at tt that prints each device of the sample stage (extracted core), the bias part fell to 9.2 uV a sample, and the filter resistor on ``vbn`` gives 2.9 uV of it, so the poly resistor's noise is in the figure. The high poly was chosen over res_xhigh_po, which loses its temperature coefficient in ngspice and can give a false operating point. The cost is a slow start: the start-up bench at tt gives 29.5 us from power-up until both lines stay within 1 mV, ``vcas`` being the slower.
-
-Longer sink units alone left the sink noisy
--------------------------------------------
-
-The sink's mirror units were drawn at W 3.2 L 1 instead of W 1.6 L 0.5, the same W/L with four times the area, which cut the flicker part of the fast leg from 42 uV to 23 uV a sample. Its thermal part, 54 uV, did not move, since a sink in weak inversion gives the shot noise of its current whatever its size, and a trial without degeneration still gave 62 uV a sample for the sink against the budget of 50 uV. Each leg now drops 20 mV across high poly units of 4.7 kOhm (one on the fast leg, ten in series on the slow leg, one in the ``vbn`` diode so that it still copies the fast leg), which brings the sink to 47 uV a sample at tt. The resistors' own noise is part of that figure, about 24 uV of the fast leg's 45 uV. The cascode bias was left where it was, so the mirror keeps about 0.11 V across its drain and the column's lowest level does not rise much. The linearity bench at ss_cold gives a linear range of 349 mV (376 mV before) and a dark column of 0.457 V (0.466 V before).
-
-The fast legs kicked the filtered bias lines
---------------------------------------------
-
-With ``vbn`` and ``vcas`` filtered, the settling bench at tt failed. Its rows after a change to fast mode lay 9 to 12 mV from their settled values, and the held-open fast rows were still moving by 3.2 mV over half a phase. When ``sink_fast`` rises, the fast legs of all 128 columns go from an empty drain to 4 uA. Their gate charge lifted ``vbn`` by 24 mV, and the cascodes, whose current rises elevenfold, pulled ``vcas`` down by 12 mV. A trial on a copy of the start-up bench at tt, with row 0 selected and its floating diffusions held, showed the column line 14 mV off 1 us after the change and about 20 us to recover, since the charge can only leave through the 5 us filters. Smaller W 1.6 L 0.5 units still kicked ``vbn`` by 7 mV. The column now carries balance units for the 128 columns. Two W 2.95 L 1 units a column sit on ``vbn`` with their source and drain on the inverse of ``sink_fast``, so their channel forms as the legs' channels change, and one W 1 L 1 unit a column sits on ``vcas`` with its source and drain on ``sink_fast``. In the same trial the kicks fell to 0.2 mV on ``vbn`` and 0.5 mV on ``vcas`` at tt, and to at most 1.6 mV and 1.0 mV at ss_cold and ff_hot.
-
-The filtered bias lines still differ between the modes
+The filtered shared bias broke the fast row's settling
 ------------------------------------------------------
 
-With the balance units the settling bench at tt still fails, and this is open. The first low-power row after fast mode lies 2.5 mV from its settled value, the fast rows 1.1 mV and 9.4 mV, and the held-open fast rows move by 0.50 mV over half a phase against 0.2 mV. The first fast row after low-power mode now lies within 0.35 mV. The likely cause is that every column line in the array falls to ground twice a row, for the flush and for the read with ``sel`` low, and the sinks then leave saturation and kick both lines as the fast legs did. Those kicks repeat every row, so each mode has its own mean level on ``vbn`` and ``vcas``, and the lines walk between the two levels with their 5 us time constant for some rows after each mode change. A fix must keep the sinks' gate charge steady while the column line is down, or give the two modes the same share of such time in a row. The column bench at tt with the balance units meets its rows (first zero-charge row after a mode change 0.29 mV, reset history 0.68 mV, transfer error 0.53 %), so the walk shows in the settling bench's full-scale rows and held-open references, which it compares at 1 mV.
+The noise bench with every device's part printed gives about 113 uV of each sample from the shared bias diodes, which is the same in all 128 columns of a row and shows as row noise. Each attempt below was run on the schematic blocks with the extracted core at tt, and none of them is in the design. The readout noise stays at 244 uV and the row noise at 159 uV (noise bench at tt on the design as it stands), and both rows are on the list of open items.
+
+1. ``vbn`` and ``vcas`` low-passed through 85 kOhm of res_high_po into 29 pF of MIM at the sinks (about 5 us with the sinks' gates), with the sink's mirror units at W 3.2 L 1 instead of W 1.6 L 0.5 and 20 mV of poly degeneration on each leg. The noise bench gave 190 uV with the old follower stage and 170 uV with the 0.5 pF bus capacitor, a row noise of 12 uV, and the linearity bench at ss_cold kept 349 mV of range. The settling bench failed. When ``sink_fast`` switches, the 128 fast legs move their gate charge onto ``vbn`` (24 mV) and ``vcas`` (12 mV). Balance units on the inverse of ``sink_fast`` brought those kicks under 1.6 mV at every corner, and the column bench at tt then met its rows, but the settling bench still found fast rows 1.1 mV and 9.4 mV from their settled values.
+2. The same with the fast leg stopped through the column read, ``vcas`` unfiltered, and the ``vbn`` filter resistor cut to 8.5 kOhm and 17 kOhm (corners of about 400 kHz and 190 kHz). The noise bench gave 174 uV and 173 uV, with a row noise of 39 uV and 32 uV. Every low-power row then settled within 0.2 mV, but the first fast row of the run still lay 3.0 mV and 3.7 mV from its settled value and the other fast rows 0.5 mV to 0.7 mV, against 0.08 mV on the design as it stands.
+3. Trials that each took one part away from the second attempt. With ``vbn`` left unfiltered the first fast row still lay 2.1 mV off. Without the balance units the fast rows lay 3 mV to 12 mV off. Without the degeneration the first fast row lay 1.0 mV off and a fast row after a mode change 3.3 mV off. The units and balance units of the first attempt with ``vcas`` unfiltered, ``vbn`` at 8.5 kOhm and the fast leg running through the read left the first fast row 7.6 mV off.
+
+Every column line in the array falls to ground when no row drives it, for the flush and for the read with ``sel`` low. The sinks then leave saturation, and the gate charge that 128 sinks move, four times larger with the longer units, shifts the shared lines by tens of millivolts. The fast row settles only when those lines return within a sample phase, which the larger units with their balance units did not do in any trial. A quieter shared bias therefore needs the sinks to stay in saturation while no row is selected, for example a row held selected through its read (which the sequencer's rules on ``fast_row`` and the strobes do not allow in a 39-clock row today) or a keeper that holds each column line near its dark level. The start-up bench, which was written for the filtered lines, stays and prints 2.8 us at tt for the design as it stands.

@@ -158,3 +158,78 @@ Review of the first build
      - serious
      - The offset bench reads row 0 alone with a row window, its other rows parked on kit tie cells. The whole column at the outer corners moved to ``make corners``.
      - ``.ci/run`` prints its elapsed and CPU time, and the README states the budget and the last figure.
+
+Review of the drawn and modelled column
+---------------------------------------
+
+The landed column, with its core drawn and extracted, was reviewed for its noise, its supplies, its layout as a tile and its measurement code. R25, R26 and R36 belong to the tiling and the offset bench's convergence and stay on the list of open items until they are built, and so does the readout noise of R28.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The bus pair crosses the drawn core from edge to edge, so two cores side by side join their bus pairs.
+     - serious
+     - Not built yet. Each core's bus pair must leave the cell on its own pins, with a tile of three cores signed off on its own.
+     - open item ``core_tiling`` in ``signoff/pending``.
+   * - R26
+     - One core's ``hold_r`` strap faces the next core's ``hold_s`` strap over 174 um, 12 fF that reads a bright neighbour into A1 - A2 as 1.1 mV.
+     - serious
+     - Not built yet. A vss shield on the cell edge, or mirrored neighbours.
+     - open item ``neighbour_coupling`` in ``signoff/pending``.
+   * - R27
+     - The reset level followed the logic supply at 0.80 V/V, since the ``rst`` and ``rd`` drivers ran from ``vdd_logic``.
+     - serious
+     - The ``rst`` and ``rd`` drivers run from a reset supply of their own, ``vdd_reset``, and ``sel`` stays on ``vdd_logic``.
+     - supply bench, which steps each supply inside a fast row's integration. Row ``supply_logic`` (at most 0.02 V/V at every corner) and the printed rows of the other three supplies. ``tests/test_supply_sensitivity.py``.
+   * - R28
+     - The shared bias gave 115 uV of each sample, the same in all 128 columns of a row.
+     - serious
+     - The noise bench prints every device's part with the shared lines' root sum. A filtered ``vbn`` brought the row noise to 12 to 39 uV but broke the fast row's settling in every trial, so it is not in the design, and both noise rows are open.
+     - noise bench, rows ``readout_noise`` and ``row_noise`` (at most 40 uV), on the list of open items. ``tests/test_supply.py`` (row noise counted as sampled, a column device left out). Design note on the filtered shared bias.
+   * - R29
+     - A much quieter sink would spend the ss_cold swing.
+     - serious
+     - Mirror units four times larger at the same W/L with 20 mV of poly degeneration kept 349 mV of range at ss_cold, but took part in the settling failure of the filtered bias, so the sink stays as it was.
+     - linearity bench at every corner, rows ``linear_range`` and ``linear_range_stretch``.
+   * - R30
+     - A filtered ``vbn`` kicks at mode changes and starts slowly.
+     - serious
+     - Confirmed. Balance units held the fast legs' kicks under 1.6 mV, but the column lines that fall to ground with no row selected kept moving the filtered line, so no filter is in the design yet. The start-up time is printed.
+     - settling bench (first row after each mode change), column bench rows ``mode_change_first_row`` and ``reset_history``, start-up bench row ``bias_startup``.
+   * - R31
+     - The plan's reset level at ss_cold could not be reached.
+     - minor
+     - The budget is taken from the measured dark column.
+     - linearity bench, ``dark_column_v`` at every corner.
+   * - R32
+     - CI took 217 CPU minutes, too close to 120 minutes on 2 cores.
+     - serious
+     - The linearity bench reads eight rows, the settling bench ten rows with shorter low-power pauses.
+     - ``.ci/run`` time and CPU, with each bench's time in the README.
+   * - R33
+     - A capacitor on the bus side slows A1.
+     - minor
+     - 8 uA bus loads of short units. The follower's gm is about 97 uS at ss_cold, below the 140 uS of the plan, and A1 still lies within 0.1 mV of a long-held read at ss_cold.
+     - column_fast bench at ss_cold (transfer error), offset bench, and the design note on the bus-side capacitor.
+   * - R34
+     - Four of fifteen mutations of the measurement code survived.
+     - serious
+     - Tests with an unequal first row, a different next row, a longer row and a run through the model bench's entry point.
+     - ``test_current_leaves_out_the_first_row_of_each_mode``, ``test_bias_step_is_read_at_the_rows_own_strobes``, ``test_row_cycle_is_the_longest_row_of_its_mode``, ``test_model_bench_compares_the_gains_on_a_known_answer``.
+   * - R35
+     - A device file with part lines but no total line, and negative supply currents, were accepted.
+     - serious
+     - Part lines without their device and supplies that are not positive are refused.
+     - ``test_noise_refuses_a_part_without_its_device``, ``test_current_refuses_a_supply_that_is_not_positive``.
+   * - R36
+     - The offset bench's figures move by about 0.1 mV at a tenfold tighter tolerance.
+     - minor
+     - Not built yet.
+     - open item ``offset_convergence`` in ``signoff/pending``.

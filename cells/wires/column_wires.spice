@@ -1,5 +1,5 @@
 * Column array line loads
-.subckt column_wires rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15 rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15 sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15 shs_line shr_line cb_line colsel_n_line sink_fast_line sink_fast_n_line bus_s bus_r vss
+.subckt column_wires rst_line0 rst_line1 rst_line2 rst_line3 rst_line4 rst_line5 rst_line6 rst_line7 rst_line8 rst_line9 rst_line10 rst_line11 rst_line12 rst_line13 rst_line14 rst_line15 rd_line0 rd_line1 rd_line2 rd_line3 rd_line4 rd_line5 rd_line6 rd_line7 rd_line8 rd_line9 rd_line10 rd_line11 rd_line12 rd_line13 rd_line14 rd_line15 sel_line0 sel_line1 sel_line2 sel_line3 sel_line4 sel_line5 sel_line6 sel_line7 sel_line8 sel_line9 sel_line10 sel_line11 sel_line12 sel_line13 sel_line14 sel_line15 shs_line shr_line cb_line colsel_n_line sink_fast_line bus_s bus_r vss
 
 * Load each row line with 2.56 mm of met1 at 0.2 fF per um, wire only.
 * The gates and junctions of the 127 other columns are devices in array_load.
@@ -58,7 +58,6 @@ Cshr shr_line vss 510f
 Ccb cb_line vss 510f
 Ccolsel colsel_n_line vss 510f
 Csink_fast sink_fast_line vss 510f
-Csink_fast_n sink_fast_n_line vss 510f
 
 * bus wiring to the next stage, 0.5 pF a line
 Cbus_s bus_s vss 0.5p

@@ -30,7 +30,8 @@ You connect the column through the ports of `cells/column.spice`. In the benches
 |---|---|---|
 | vdd | supply | Analog supply of the pixels, sink, readout core and bus loads, 1.71 V to 1.89 V |
 | vdd_bias | supply | Supply of the shared bias block |
-| vdd_logic | supply | Supply of the kit buffers on the column control lines and row lines |
+| vdd_logic | supply | Supply of the kit buffers on the column control lines and of the `sel` row drivers |
+| vdd_reset | supply | Supply of the `rst` and `rd` row drivers, which sets the pixels' reset level. It is a port of the row drivers, which sit outside `column.spice`. |
 | vss | ground | Common ground |
 | ibn | in | Bias reference current of 1 uA, one for 128 columns |
 | pd0 to pd15 | analog | Floating diffusions of the 16 pixels, where the photodiodes connect |
