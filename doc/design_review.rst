@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the Dulco column was reviewed before any design work, and a second reading of the plan added four cases. The first build was then reviewed as a whole, which gave R12 to R24 and answered the two cases of the second reading that were still open (C3 in R12, C4 in R15). Each table gives the failing case, how serious it is, what was changed, and the bench or test that now covers it. A row that points at a part not yet built or a figure not yet met is also on the pending list in ``signoff/pending``.
+The plan of the Dulco column was reviewed before any design work, and a second reading of the plan added four cases. The first build was then reviewed as a whole, which gave R12 to R24 and answered the two cases of the second reading that were still open (C3 in R12, C4 in R15). The drawn and modelled column was reviewed in turn, which gave R25 to R36. Each table gives the failing case, how serious it is, what was changed, and the bench or test that now covers it. A row that points at a part not yet built or a figure not yet met is also on the pending list in ``signoff/pending``.
 
 Review of the plan
 ------------------
@@ -162,7 +162,7 @@ Review of the first build
 Review of the drawn and modelled column
 ---------------------------------------
 
-The landed column, with its core drawn and extracted, was reviewed for its noise, its supplies, its layout as a tile and its measurement code. R25, R26 and R36 belong to the tiling and the offset bench's convergence and stay on the list of open items until they are built, and so does the readout noise of R28.
+The landed column, with its core drawn and extracted, was reviewed for its noise, its supplies, its layout as a tile and its measurement code. R25, R26 and R36 belong to the tiling and the offset bench's convergence and stay on the list of open items until they are built, and so do the noise of R28 and the CI time of R32.
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +211,8 @@ The landed column, with its core drawn and extracted, was reviewed for its noise
    * - R32
      - CI took 217 CPU minutes, too close to 120 minutes on 2 cores.
      - serious
-     - The linearity bench reads eight rows, the settling bench ten rows with shorter low-power pauses.
-     - ``.ci/run`` time and CPU, with each bench's time in the README.
+     - The linearity bench reads eight rows, and the settling bench ten rows with shorter low-power pauses. The whole CI still took 210.7 CPU minutes with the new benches, so the budget is open.
+     - ``.ci/run`` time and CPU, with each bench's time in the README. Open item ``ci_time`` in ``signoff/pending``.
    * - R33
      - A capacitor on the bus side slows A1.
      - minor

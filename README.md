@@ -18,38 +18,42 @@ Every line that the array shares carries the other 127 columns in the benches: t
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 5d36fb5, which ran `signoff run` on both configurations. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring, and the other blocks from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. signoff calls such a run "schematic", since part of it is, so each figure of the column is marked "extracted core". The row of the core alone is fully extracted. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+Every figure below comes from `.ci/run` on a clean clone of commit 35edd66, which ran `signoff run` on both configurations. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring, and the other blocks from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. signoff calls such a run "schematic", since part of it is, so each figure of the column is marked "extracted core". The row of the core alone is fully extracted. The figure at tt is given, and the worst corner with its margin where the row is held at every corner. The offset rows are the sigma of 30 fixed-seed mismatch samples, given as the range over the three corners.
 
 | Row | Limit | tt | Worst corner | Margin | Status |
 |---|---|---|---|---|---|
-| Transfer error, whole column, both modes (function_typical) | at most 2 % | 0.72 % | tt only | 1.28 % | met, extracted core |
-| Transfer error, fast mode (function_corners) | at most 2 % | 0.65 % | 0.71 % at ff_hot | 1.29 % | met, extracted core |
-| Residual offset of A1 - A2 at zero signal | at most 1.5 mV sigma | 0.086 mV | 0.090 mV at ff_hot | 1.41 mV | met, extracted core |
-| Residual offset of the drawn core alone (core_residual_offset) | at most 1.5 mV sigma | 0.040 mV | 0.047 mV at ff_hot | 1.45 mV | met, extracted |
-| Residual offset in low-power mode (project row) | at most 1.5 mV sigma | 0.14 mV | 0.19 mV at ff_hot | 1.31 mV | met, extracted core |
-| Raw A1 offset, printed beside it | no limit | 3.16 mV | 3.16 mV at tt | | printed, extracted core |
-| Linear differential output range | at least 200 mV | 494 mV | 376 mV at ss_cold | 176 mV | met, extracted core |
-| Linearity error over the first 200 mV | at most 2 % | 0.44 % | 0.59 % at ff_hot | 1.41 % | met, extracted core |
-| Linear range, stretch | at least 300 mV | 494 mV | 376 mV at ss_cold | 76 mV | met, extracted core |
-| Row cycle, low-power mode, samples within 1 mV | at most 16 us | 10.7 us | 10.7 us, samples within 0.19 mV at ff_hot | 5.3 us | met, extracted core |
-| Row cycle, fast mode, samples within 1 mV | at most 2 us | 1.95 us | 1.95 us, samples within 0.16 mV at ff_hot | 0.05 us | met, extracted core |
-| Supply current per column, low-power mode | at most 2 uA | 1.22 uA | tt only | 0.78 uA | met, extracted core |
-| Supply current per column, fast mode | at most 10 uA | 6.06 uA | tt only | 3.94 uA | met, extracted core |
-| Supply current, low-power mode, stretch | at most 1 uA | 1.22 uA | tt only | | missed |
-| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 260 uV | tt only | | missed, open |
-| Reset history after a bright read, both modes (project row) | at most 1 mV | 0.71 mV | tt only | 0.29 mV | met, extracted core |
-| First row after a mode change, both directions (project row) | at most 1 mV | 0.40 mV | tt only | 0.60 mV | met, extracted core |
+| Transfer error, whole column, both modes (function_typical) | at most 2 % | 0.62 % | tt only | 1.38 % | met, extracted core |
+| Transfer error, fast mode (function_corners) | at most 2 % | | 0.58 % at ss_cold | 1.42 % | met, extracted core |
+| Residual offset of A1 - A2 at zero signal | at most 1.5 mV sigma | 0.084 to 0.114 mV | 0.114 mV at ff_hot | 1.39 mV | met, extracted core |
+| Residual offset of the drawn core alone (core_residual_offset) | at most 1.5 mV sigma | 0.063 to 0.094 mV | 0.094 mV at ff_hot | 1.41 mV | met, extracted |
+| Residual offset in low-power mode (project row) | at most 1.5 mV sigma | 0.075 to 0.28 mV | 0.28 mV at ff_hot | 1.22 mV | met, extracted core |
+| Raw A1 offset, printed beside it | no limit | 4.14 mV | 4.24 mV | | printed, extracted core |
+| Linear differential output range | at least 200 mV | | 372 mV at ss_cold | 172 mV | met, extracted core |
+| Linearity error over the first 200 mV | at most 2 % | | 0.43 % at ss_cold | 1.57 % | met, extracted core |
+| Linear range, stretch | at least 300 mV | | 372 mV at ss_cold | 72 mV | met, extracted core |
+| Row cycle, low-power mode, samples within 1 mV | at most 16 us | 10.7 us | 10.7 us at every corner | 5.3 us | met, extracted core |
+| Row cycle, fast mode, samples within 1 mV | at most 2 us | 1.95 us | 1.95 us at every corner | 0.05 us | met, extracted core |
+| Supply current per column, low-power mode | at most 2 uA | 1.55 uA | tt only | 0.45 uA | met, extracted core |
+| Supply current per column, fast mode | at most 10 uA | 7.49 uA | tt only | 2.51 uA | met, extracted core |
+| Supply current, low-power mode, stretch | at most 1 uA | 1.55 uA | tt only | | missed |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | at most 200 uV rms | 244 uV | tt only | | missed, open |
+| Row noise, the shared lines' part (project row) | at most 40 uV rms | 159 uV | tt only | | missed, open |
+| Reset history after a bright read, both modes (project row) | at most 1 mV | 0.66 mV | tt only | 0.34 mV | met, extracted core |
+| First row after a mode change, both directions (project row) | at most 1 mV | 0.39 mV | tt only | 0.61 mV | met, extracted core |
 | Changes of fast_row inside a row (project row) | 0 | 0 | tt only | | met |
-| Bus load current between reads (project row) | at most 0.01 uA | 0.00002 uA | 0.0035 uA at ff_hot | 0.0065 uA | met, extracted core |
-| vbp at the A2 strobe against its level between reads (project row) | at most 1 mV | 12.5 mV | 18.6 mV at ss_cold | | missed, open |
+| Bus load current between reads (project row) | at most 0.01 uA | | 0.0097 uA at ff_hot | 0.0003 uA | met, extracted core |
+| vbp at the A2 strobe against its level between reads (project row) | at most 1 mV | | 0.29 mV at ss_cold | 0.71 mV | met, extracted core |
+| A1 - A2 per volt of the logic supply (project row) | at most 0.02 V/V | | 0.00053 V/V at ff_hot | 0.019 V/V | met, extracted core |
 | Core DRC (KLayout and Magic) and LVS | clean, match | clean, 18 devices and 8 ports match | | | met |
-| Model conversion gain against the transistor column (model_gain) | within 2 % | 0.22 % | 0.22 % at tt | 1.78 % | met, model against extracted core |
+| Model conversion gain against the transistor column (model_gain) | within 2 % | | 0.16 % at tt | 1.84 % | met, model against extracted core |
 | Sequencer bench and reset test failures | 0 | 0 | no corner | | met, RTL in Icarus |
 | Sequencer setup slack, slow and fast with 5 % derate | at least 0 ns | 37.05 ns | worst of both | 37.05 ns | met, routed layout |
 | Sequencer hold slack, slow and fast with 5 % derate | at least 0 ns | 0.21 ns | worst of both | 0.21 ns | met, routed layout |
 | Sequencer route violations | 0 | 0 | no corner | | met, routed layout |
 
-The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not move with the corner, and the samples' distance from their settled values is the figure that the corners change. The same run printed the fast-mode current at the other corners (5.86 uA at ss_cold, 6.31 uA at ff_hot) and the low-power current (1.20 uA and 1.26 uA), which gate nothing. All four planted faults were caught: the unwired hold unit failed the core's LVS, the uncut bus load failed the idle-load row, the swapped pixel wire load failed the model's gain row, and the crowbar one clock early failed the sequencer bench. The logic supply, printed apart, is 2.3 % of the column's current in low-power mode and 2.4 % in fast mode at tt. The noise figure is higher than in earlier runs because the noise bench now holds the selected floating diffusion at its reset level. Before, its operating point left the column at ground, as the design notes describe. The whole column at the outer corners and the crossings are recorded in `doc/corners.rst` and `doc/crossings.rst`, from runs made before the core was drawn. Every open item, with its reason, is listed in `signoff/pending`.
+The fast row cycle is a count of clocks (39 at 20 MHz), so its margin does not move with the corner, and the samples' distance from their settled values is the figure that the corners change. The same run printed the following figures, which gate nothing. The fast-mode current is 7.23 uA to 7.78 uA over the corners and the low-power current 1.50 uA to 1.60 uA. The reset supply draws 0.021 uA a column in fast mode and 0.0038 uA in low-power mode. A fast row's A1 - A2 moves by 0.77 V/V of `vdd_reset`, 0.064 V/V of `vdd` and 0.0027 V/V of `vdd_bias` at tt. The bias lines settle within 1 mV 2.8 us after power-up at tt (2.7 us to 2.9 us over the corners). The model's readout noise lies 3.0 % to 9.5 % from the noise bench's over the corners. All four planted faults were caught: the unwired hold unit failed the core's LVS, the uncut bus load failed the idle-load row, the swapped pixel wire load failed the model's gain row, and the crowbar one clock early failed the sequencer bench.
+
+The readout noise and the row noise are missed because the shared bias gives about 113 uV of each sample. Low-passing `vbn` brought both within their limits in trials, but broke the fast row's settling in every trial, so the bias is as it was. The design notes record the attempts, and every open item, with its reason, is listed in `signoff/pending`. The whole column at the outer corners and the crossings are recorded in `doc/corners.rst` and `doc/crossings.rst`.
 
 ## Blocks
 
@@ -137,7 +141,26 @@ The datasheet, `doc/datasheet.md`, gives the pins, the timing, the electrical ch
 
 ## CPU budget
 
-A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to about 200 CPU minutes. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit c805b0c on a clean clone with 8 cores, took 35 minutes 31 seconds and 216.9 CPU minutes, which is about 108 minutes on 2 cores and a little over the budget. It gave the same figures as the run of 5d36fb5 that the results table names. The sequencer's flow runs on two cores inside `make` and takes about 2 CPU minutes, the model bench about 1.6 at its three corners, and the four faults about 6. Of that, the core's own offset row takes about 8.5 CPU minutes, 90 samples of about 5.6 CPU seconds each, as measured while designing.
+A machine of this kind may have only 2 cores, and CI must end within 120 minutes there, so the whole of `.ci/run` is held to 170 CPU minutes on an idle machine. `.ci/run` prints its elapsed time and the CPU time of its children when it ends. The last whole run, of commit 35edd66 on a clean clone with 8 cores and an otherwise idle machine, took 36 minutes 8 seconds and 210.7 CPU minutes. That is about 105 minutes on 2 cores and misses the budget by about 41 CPU minutes, so the budget is on the list of open items.
+
+The table gives each bench's time in that run, taken from the first and last file of each run folder. Each simulation runs on one thread, so its time is close to its CPU time.
+
+| Bench | Runs | Minutes a run | Minutes in all |
+|---|---|---|---|
+| offset | 90 | 0.85 | 76.8 |
+| column | 1 | 29.0 | 29.0 |
+| column_fast | 3 | 9.7 | 29.1 |
+| settling | 3 | 9.6 | 28.7 |
+| linearity | 3 | 5.3 | 16.0 |
+| supply | 3 | 2.6 | 7.7 |
+| current | 3 | 1.2 | 3.6 |
+| model | 3 | 0.7 | 2.1 |
+| startup | 3 | 0.05 | 0.2 |
+| noise | 1 | 0.09 | 0.1 |
+| sequencer | 1 | 0.1 | 0.1 |
+| all column benches | | | 193.3 |
+
+The rest is the build (the sequencer's flow runs on two cores inside `make` and takes about 2 CPU minutes), the tests, the core's own sign-off with its 90 offset samples, and the four faults, which took 158 seconds on 8 cores. The offset bench takes more than a third of the whole. Its three fast rows and two low-power rows are needed because the first reset after the start still carries the history of a saturated row (the open item `array_saturation_lag`), so mending that history is the next step to shorten it.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # Dulco column readout datasheet
 
-Dulco is a column readout IP for CMOS image sensors on SKY130. It reads one column of 3T pixels with crowbar double sampling and holds the column's fixed-pattern offset well under 1.5 mV sigma without any trim. A column draws about 1.2 uA in its low-power scan and about 6 uA when you read fast. It runs from 1.71 V to 1.89 V at 0 C to 70 C, and the `fast` pin of the sequencer selects the mode.
+Dulco is a column readout IP for CMOS image sensors on SKY130. It reads one column of 3T pixels with crowbar double sampling and holds the column's fixed-pattern offset well under 1.5 mV sigma without any trim. A column draws about 1.5 uA in its low-power scan and about 7.5 uA when you read fast. It runs from 1.71 V to 1.89 V at 0 C to 70 C, and the `fast` pin of the sequencer selects the mode.
 
 ## Design
 
@@ -98,7 +98,7 @@ Because the window is a synchronised input, you can also read a region of intere
 
 ## Electrical characteristics
 
-Every figure in the tables and plots of this section comes from the whole sign-off run of commit 5d36fb5, made by `.ci/run` on a clean clone. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring. The other blocks were simulated from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. Such a figure is marked "extracted core". The core alone was simulated wholly from its extracted layout, which is marked "extracted". The model rows are marked "model", and the sequencer's rows name the RTL or the routed layout.
+Every figure in the tables and plots of this section comes from the whole sign-off run of commit 35edd66, made by `.ci/run` on a clean clone. In the column benches the readout core was simulated as extracted from its layout, with the capacitance of its wiring. The other blocks were simulated from their schematic netlists with estimated wire loads and the lumped load of the other 127 columns. Such a figure is marked "extracted core". The core alone was simulated wholly from its extracted layout, which is marked "extracted". The model rows are marked "model", and the sequencer's rows name the RTL or the routed layout.
 
 Min and max are the least and the greatest figure of the three corners, and typ is the figure at tt. A row that the sign-off runs at tt alone shows only its typ.
 
@@ -110,29 +110,29 @@ Min and max are the least and the greatest figure of the three corners, and typ 
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain at the output, fast mode | 9.47 (ss_cold) | 10.82 | 12.59 (ff_hot) | uV/e- | none | 5d36fb5, extracted core |
-| Conversion gain at the output, low-power mode | | 11.09 | | uV/e- | none | 5d36fb5, extracted core |
-| Transfer error, whole column in both modes | | 0.72 | | % | at most 2 | 5d36fb5, extracted core |
-| Transfer error, fast mode | 0.63 (ss_cold) | 0.65 | 0.71 (ff_hot) | % | at most 2 | 5d36fb5, extracted core |
-| Linear differential output range | 376 (ss_cold) | 494 | 622 (ff_hot) | mV | at least 200, stretch 300 | 5d36fb5, extracted core |
-| Linearity error over the first 200 mV | 0.42 (ss_cold) | 0.44 | 0.59 (ff_hot) | % | at most 2 | 5d36fb5, extracted core |
-| Dark column level | 0.466 (ss_cold) | 0.617 | 0.780 (ff_hot) | V | none | 5d36fb5, extracted core |
-| Residual offset of A1 - A2, fast mode, sigma of 30 samples | 0.066 (ss_cold) | 0.086 | 0.090 (ff_hot) | mV | at most 1.5 | 5d36fb5, extracted core |
-| Residual offset of A1 - A2, low-power mode, sigma of 30 samples | 0.062 (ss_cold) | 0.14 | 0.19 (ff_hot) | mV | at most 1.5 | 5d36fb5, extracted core |
-| Raw A1 offset, fast mode, sigma of 30 samples | 3.12 (ff_hot) | 3.16 | 3.16 (tt) | mV | none | 5d36fb5, extracted core |
-| Raw A1 offset, low-power mode, sigma of 30 samples | 3.09 (ff_hot) | 3.11 | 3.13 (ss_cold) | mV | none | 5d36fb5, extracted core |
-| Residual offset of the core alone, sigma of 30 samples | 0.035 (ss_cold) | 0.040 | 0.047 (ff_hot) | mV | at most 1.5 | 5d36fb5, extracted |
-| Row cycle, low-power mode | 10.7 | 10.7 | 10.7 | us | at most 16 | 5d36fb5, extracted core |
-| Largest distance of a low-power sample from its settled value | 0.056 (ss_cold) | 0.061 | 0.19 (ff_hot) | mV | at most 1 | 5d36fb5, extracted core |
-| Row cycle, fast mode | 1.95 | 1.95 | 1.95 | us | at most 2 | 5d36fb5, extracted core |
-| Largest distance of a fast sample from its settled value | 0.083 (tt) | 0.083 | 0.16 (ff_hot) | mV | at most 1 | 5d36fb5, extracted core |
-| Supply current per column, low-power mode | 1.20 (ss_cold) | 1.22 | 1.26 (ff_hot) | uA | at most 2 at tt, stretch 1 | 5d36fb5, extracted core |
-| Supply current per column, fast mode | 5.86 (ss_cold) | 6.06 | 6.31 (ff_hot) | uA | at most 10 at tt | 5d36fb5, extracted core |
-| Readout noise, fast mode, estimate from .noise and sampled kT/C | | 260 | | uV rms | at most 200, missed | 5d36fb5, extracted core |
-| Conversion gain of the model, fast mode | 9.44 (ss_cold) | 10.79 | 12.57 (ff_hot) | uV/e- | none | 5d36fb5, model |
-| Model conversion gain against the transistors (model_gain) | 0.11 (ff_hot) | 0.22 | 0.22 (tt) | % | within 2 | 5d36fb5, model against extracted core |
-| Logic supply's share of the column current, low-power mode | 2.22 (ss_cold) | 2.32 | 2.41 (ff_hot) | % | none | 5d36fb5, extracted core |
-| Logic supply's share of the column current, fast mode | 2.30 (ss_cold) | 2.37 | 2.44 (ff_hot) | % | none | 5d36fb5, extracted core |
+| Conversion gain at the output, fast mode | 9.42 (ss_cold) | 10.77 | 12.53 (ff_hot) | uV/e- | none | 35edd66, extracted core |
+| Conversion gain at the output, low-power mode | | 11.03 | | uV/e- | none | 35edd66, extracted core |
+| Transfer error, whole column in both modes | | 0.62 | | % | at most 2 | 35edd66, extracted core |
+| Transfer error, fast mode | 0.57 (tt) | 0.57 | 0.58 (ss_cold) | % | at most 2 | 35edd66, extracted core |
+| Linear differential output range | 372 (ss_cold) | 511 | 658 (ff_hot) | mV | at least 200, stretch 300 | 35edd66, extracted core |
+| Linearity error over the first 200 mV | 0.30 (ff_hot) | 0.34 | 0.43 (ss_cold) | % | at most 2 | 35edd66, extracted core |
+| Dark column level | 0.466 (ss_cold) | 0.617 | 0.782 (ff_hot) | V | none | 35edd66, extracted core |
+| Residual offset of A1 - A2, fast mode, sigma of 30 samples | 0.084 (ss_cold) | 0.105 | 0.114 (ff_hot) | mV | at most 1.5 | 35edd66, extracted core |
+| Residual offset of A1 - A2, low-power mode, sigma of 30 samples | 0.075 (ss_cold) | 0.165 | 0.28 (ff_hot) | mV | at most 1.5 | 35edd66, extracted core |
+| Raw A1 offset, fast mode, sigma of 30 samples | 4.02 (ss_cold) | 4.14 | 4.24 (ff_hot) | mV | none | 35edd66, extracted core |
+| Raw A1 offset, low-power mode, sigma of 30 samples | 3.95 (ss_cold) | 4.12 | 4.25 (ff_hot) | mV | none | 35edd66, extracted core |
+| Residual offset of the core alone, sigma of 30 samples | 0.063 | | 0.094 (ff_hot) | mV | at most 1.5 | 35edd66, extracted |
+| Row cycle, low-power mode | 10.7 | 10.7 | 10.7 | us | at most 16 | 35edd66, extracted core |
+| Largest distance of a low-power sample from its settled value | 0.052 (ss_cold) | 0.057 | 0.096 (ff_hot) | mV | at most 1 | 35edd66, extracted core |
+| Row cycle, fast mode | 1.95 | 1.95 | 1.95 | us | at most 2 | 35edd66, extracted core |
+| Largest distance of a fast sample from its settled value | 0.066 (ss_cold) | 0.081 | 0.15 (ff_hot) | mV | at most 1 | 35edd66, extracted core |
+| Supply current per column, low-power mode | 1.50 (ss_cold) | 1.55 | 1.60 (ff_hot) | uA | at most 2 at tt, stretch 1 | 35edd66, extracted core |
+| Supply current per column, fast mode | 7.23 (ss_cold) | 7.49 | 7.78 (ff_hot) | uA | at most 10 at tt | 35edd66, extracted core |
+| Readout noise, fast mode, estimate from .noise and sampled kT/C | | 244 | | uV rms | at most 200, missed | 35edd66, extracted core |
+| Conversion gain of the model, fast mode | 9.40 (ss_cold) | 10.75 | 12.52 (ff_hot) | uV/e- | none | 35edd66, model |
+| Model conversion gain against the transistors (model_gain) | 0.064 (ff_hot) | 0.16 | 0.16 (tt) | % | within 2 | 35edd66, model against extracted core |
+| Logic supply's share of the column current, low-power mode | 1.06 (ss_cold) | 1.14 | 1.23 (ff_hot) | % | none | 35edd66, extracted core |
+| Logic supply's share of the column current, fast mode | 1.07 (ss_cold) | 1.14 | 1.22 (ff_hot) | % | none | 35edd66, extracted core |
 
 The row cycle is a count of clocks, so it is the same at every corner. What the corners change is how close each held sample lies to its settled value, which is the same pixel charge sampled with the phase held open, four times its length in low-power mode and ten times in fast mode. The supply current counts the analog supply of the column with its two bus loads and one 128th of the shared bias, averaged over whole rows. Its limit holds at typical, and the figures at the other two corners are printed only. The low-power current misses the stretch target of 1 uA.
 
@@ -140,25 +140,25 @@ The column's behaviour across rows and modes is held to rows of the project's ow
 
 | Parameter | Figure | Limit | Source |
 |---|---|---|---|
-| Dark row after a bright row against a steady dark row, worst of both modes | 0.71 mV | at most 1 mV | 5d36fb5, extracted core |
-| First zero-charge row after a mode change, worst of both directions | 0.40 mV | at most 1 mV | 5d36fb5, extracted core |
-| Changes of `fast_row` inside a row | 0 | 0 | 5d36fb5, extracted core |
-| Bus load current between reads, worst corner (ff_hot) | 0.0035 uA | at most 0.01 uA | 5d36fb5, extracted core |
-| `vbp` at the A2 strobe against its level between reads, worst corner (ss_cold) | 18.6 mV | at most 1 mV, missed | 5d36fb5, extracted core |
-| Core DRC and LVS | no violation, 18 devices and 8 ports match | clean, match | 5d36fb5, layout |
+| Dark row after a bright row against a steady dark row, worst of both modes | 0.66 mV | at most 1 mV | 35edd66, extracted core |
+| First zero-charge row after a mode change, worst of both directions | 0.39 mV | at most 1 mV | 35edd66, extracted core |
+| Changes of `fast_row` inside a row | 0 | 0 | 35edd66, extracted core |
+| Bus load current between reads, worst corner (ff_hot) | 0.0097 uA | at most 0.01 uA | 35edd66, extracted core |
+| `vbp` at the A2 strobe against its level between reads, worst corner (ss_cold) | 0.29 mV | at most 1 mV | 35edd66, extracted core |
+| Core DRC and LVS | no violation, 18 devices and 8 ports match | clean, match | 35edd66, layout |
 
 The sequencer's rows come from its own bench in Icarus and from the kit's stock OpenROAD flow on sky130hd, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. They have no process corner of the column.
 
 | Row | Figure | Limit | Source |
 |---|---|---|---|
-| Sequencer bench and reset test failures (sequencer_bench) | 0 | 0 | 5d36fb5, RTL in Icarus |
-| Sequencer setup slack, worst of slow and fast with 5 % derate (sequencer_setup_slack) | 37.05 ns | at least 0 ns | 5d36fb5, routed layout |
-| Sequencer hold slack, worst of slow and fast with 5 % derate (sequencer_hold_slack) | 0.21 ns | at least 0 ns | 5d36fb5, routed layout |
-| Sequencer route violations (sequencer_route) | 0 | 0 | 5d36fb5, routed layout |
+| Sequencer bench and reset test failures (sequencer_bench) | 0 | 0 | 35edd66, RTL in Icarus |
+| Sequencer setup slack, worst of slow and fast with 5 % derate (sequencer_setup_slack) | 37.05 ns | at least 0 ns | 35edd66, routed layout |
+| Sequencer hold slack, worst of slow and fast with 5 % derate (sequencer_hold_slack) | 0.21 ns | at least 0 ns | 35edd66, routed layout |
+| Sequencer route violations (sequencer_route) | 0 | 0 | 35edd66, routed layout |
 
 ### Transfer
 
-A1 - A2 follows the photo-charge on a straight line in both modes. At tt the gain in low-power mode is 2.5 % higher than in fast mode. Part of that difference already lies in the gain from the floating diffusion to the hold node, which the settling bench gives as 0.868 in low-power mode and 0.857 in fast mode, where the pixel follower runs at 0.4 uA and 4.4 uA.
+A1 - A2 follows the photo-charge on a straight line in both modes. At tt the gain in low-power mode is 2.4 % higher than in fast mode. Part of that difference already lies in the gain from the floating diffusion to the hold node, which the settling bench gives as 0.868 in low-power mode and 0.857 in fast mode, where the pixel follower runs at 0.4 uA and 4.4 uA.
 
 ![A1 - A2 against photo-charge at tt](datasheet_transfer.png)
 
@@ -170,19 +170,32 @@ The plot shows the hold nodes of one full-scale fast row from the settling bench
 
 ### Offset
 
-The plot shows the residual offset of each of the 30 mismatch samples at each corner. The specification's row judges the sigma. The mean is a systematic offset, and in low-power mode at ff_hot it reaches 1.47 mV, because the signal sample integrates the photodiode's dark current over the 10.7 us row while the reset sample does not.
+The plot shows the residual offset of each of the 30 mismatch samples at each corner. The specification's row judges the sigma. The mean is a systematic offset, and in low-power mode at ff_hot it reaches 1.52 mV, because the signal sample integrates the photodiode's dark current over the 10.7 us row while the reset sample does not.
 
 ![Residual offset histogram](datasheet_offset.png)
 
 ### Noise
 
-The noise is an estimate, because ngspice has no periodic noise analysis. Each stage's noise comes from a .noise run of the circuit as it stands in that phase, integrated from 100 kHz, with the selected floating diffusion held at its reset level. For the sampling and crowbar phases this gives the sampled kT/C of the hold capacitors together with the noise of the column line. Each stage is counted as often as the readout samples it, for example the output followers in both reads. Pixel reset kTC is left out. The estimate of 260 uV misses the limit of 200 uV. The sampling stage leads it, through the noise of the shared bias and of the sink's fast leg on the column line, and the output followers come second. The model gives 203 uV, since it leaves the shared bias out. Three trials on copies of the noise bench, recorded in the design notes, came down to 205 uV.
+The noise is an estimate, because ngspice has no periodic noise analysis. Each stage's noise comes from a .noise run of the circuit as it stands in that phase, integrated from 100 kHz, with the selected floating diffusion held at its reset level. For the sampling and crowbar phases this gives the sampled kT/C of the hold capacitors together with the noise of the column line. Each stage is counted as often as the readout samples it, for example the output followers in both reads. Pixel reset kTC is left out. The estimate of 244 uV misses the limit of 200 uV. The sampling stage gives 142 uV a sample, and 113 uV of that comes from the shared bias, which is the same in all 128 columns of a row, so the row noise, the shared lines' part, is 159 uV against a project limit of 40 uV. The crowbar gives 57 uV and each read 89 uV, with 0.5 pF on each bus line band-limiting the follower stage.
 
 ![Readout noise breakdown at tt](datasheet_noise.png)
 
 ### Logic supply
 
-The current bench prints the logic supply apart. It feeds the kit buffers on the column control lines, which all 128 columns share, and on the row lines of the scanned row, and its share is taken over 128 columns as the bias is. It is 0.029 uA a column in low-power mode and 0.147 uA in fast mode at tt, 2.3 % and 2.4 % of the column's current with it. The supply current figures above leave it out. The sequencer itself runs in Icarus during the benches, so its flip-flops draw no simulated current.
+The current bench prints the logic supply apart. It feeds the kit buffers on the column control lines, which all 128 columns share, and the `sel` buffers of the scanned row, and its share is taken over 128 columns as the bias is. It is 1.1 % of the column's current with it in both modes at tt. The reset supply, which feeds the `rst` and `rd` buffers, draws 0.021 uA a column in fast mode and 0.0038 uA in low-power mode at tt. The supply current figures above leave both out. The sequencer itself runs in Icarus during the benches, so its flip-flops draw no simulated current.
+
+### Supply sensitivity
+
+The supply bench steps each supply by 10 mV inside the integration of a fast row, after the reset that starts it and before the reset that ends it, and prints the change of that row's A1 - A2 per volt.
+
+| Supply | ss_cold | tt | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| `vdd_logic` | 0.00014 | 0.00013 | 0.00053 | at most 0.02 V/V | 35edd66, extracted core |
+| `vdd_reset` | 0.77 | 0.77 | 0.77 | none | 35edd66, extracted core |
+| `vdd` | 0.054 | 0.064 | 0.077 | none | 35edd66, extracted core |
+| `vdd_bias` | 0.0025 | 0.0027 | 0.0031 | none | 35edd66, extracted core |
+
+The reset level follows `vdd_reset` almost one to one, because the high level of `rd` sets it. Its two samples come from two different resets, so noise on `vdd_reset` above 100 kHz reaches A1 - A2 as 0.77 times the square root of 2 of its rms value. To keep that part under 20 uV, which adds less than 1 % to the readout noise, keep the noise of `vdd_reset` under 18 uV rms in that band. Ripple on the logic supply reaches the output at under 0.001 V/V, since only `sel` runs from it.
 
 ## Crossings
 
@@ -204,11 +217,12 @@ The following items stand open in `signoff/pending`. No release is cut while a b
 
 | Item | State |
 |---|---|
-| Readout noise (readout_noise) | Missed. 260 uV at tt against 200 uV. Three trials reached 205 uV at best. |
-| `vbp` settled at the A2 strobe (bus_bias_settled) | Missed. The shared `vbp` line lies 12.5 mV (tt) to 18.6 mV (ss_cold) from its level between reads at the A2 strobe, so the bus loads do not run at their nominal current through the read. |
+| Readout noise (readout_noise) | Missed. 244 uV at tt against 200 uV. Low-passing the shared bias reached 170 uV to 174 uV in trials but broke the fast row's settling. |
+| Row noise (row_noise) | Missed. 159 uV at tt against 40 uV, nearly all of it the shared bias. |
 | History of a row saturated in every column | About 4 mV at tt in its next frame, from an offset bench on the schematic. No row holds this case yet. |
 | First fast read after low-power mode at ff_hot | 1.55 mV from a steady fast read (make corners, schematic), from dark current over the longer low-power row. The row mode_change_first_row holds tt only. |
 | Zero-signal output in low-power mode at 70 C | 1.30 mV to 1.55 mV (make crossings, schematic), from dark current over the 10.7 us row |
+| Tiling of the readout core | The bus pair still crosses the drawn core, so cores placed side by side join their bus pairs, and one core's `hold_r` strap faces the next core's `hold_s` strap. Place one core alone until this is closed. |
 
 ## Plots
 
