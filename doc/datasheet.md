@@ -220,7 +220,7 @@ The following items stand open in `signoff/pending`. No release is cut while a b
 | Readout noise (readout_noise) | Missed. 244 uV at tt against 200 uV. Low-passing the shared bias reached 170 uV to 174 uV in trials but broke the fast row's settling. |
 | Row noise (row_noise) | Missed. 159 uV at tt against 40 uV, nearly all of it the shared bias. |
 | History of a row saturated in every column | About 4 mV at tt in its next frame, from an offset bench on the schematic. No row holds this case yet. |
-| First fast read after low-power mode at ff_hot | 1.55 mV from a steady fast read (make corners, schematic), from dark current over the longer low-power row. The row mode_change_first_row holds tt only. |
+| First fast read after low-power mode at ff_hot | 1.31 mV from a steady fast read (make corners on 35edd66, extracted core), from dark current over the longer low-power row. The row mode_change_first_row holds tt only. |
 | Zero-signal output in low-power mode at 70 C | 1.30 mV to 1.55 mV (make crossings, schematic), from dark current over the 10.7 us row |
 | Tiling of the readout core | The bus pair still crosses the drawn core, so cores placed side by side join their bus pairs, and one core's `hold_r` strap faces the next core's `hold_s` strap. Place one core alone until this is closed. |
 
