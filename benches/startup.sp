@@ -48,10 +48,10 @@ Xnext_r bus_r vss sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
 * Hold the column idle as the sequencer leaves it in reset: every switch open, the column deselected
 * and the sink's fast leg off. The drivers' inputs follow their supplies up.
-Vshs shs 0 0
-Vshr shr 0 0
-Vcb cb 0 0
-Vsink_fast sink_fast 0 0
+Rshs shs vss 100
+Rshr shr vss 100
+Rcb cb vss 100
+Rsink_fast sink_fast vss 100
 Rcolsel colsel_n vdd_logic 100
 
 * Park every row on kit tie cells, which hold rst and sel low and rd high as their supplies rise

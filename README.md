@@ -63,7 +63,7 @@ Each block is a hand-written SPICE subcircuit in `cells/`, with the reason for e
 |---|---|---|
 | pixel | vdd pd rst rd sel col vss | nfet_01v8_lvt reset, follower (W/L 10) and select. The reset drain is the row's `rd` line. |
 | column_sink | col vbn vcas fast vss | Cascoded NMOS sink, 0.4 uA, with a 4.0 uA leg switched in by `fast`. |
-| column_bias | ibn vbn vcas vbp vdd vss | Mirror reference, cascode bias and bus-load bias from a 1 uA bench current, shared by 128 columns. `vbp` is decoupled to vdd by 29 pF of MIM. |
+| column_bias | ibn vbn vcas vbp vdd vss | Mirror reference, cascode bias and bus-load bias from a 1 uA bench current, shared by 128 columns. `vbp` is decoupled to vdd by four 30 um squares of MIM, about 7 pF, which recover faster from the read-start kick than more would. |
 | sample_hold | col sh hold vss | nfet_01v8_lvt switch and four 0.5 pF cap_mim_m3_1 units, part of the drawn core. |
 | crowbar | hold_s hold_r cb vss | nfet_01v8_lvt switch between the hold nodes, part of the drawn core. |
 | output_follower | hold colsel_n bus source vss | pfet_01v8_lvt follower with its bulk on its source, 0.5 pF MIM on the source, pfet_01v8_lvt column switch, part of the drawn core. |
