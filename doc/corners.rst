@@ -49,6 +49,6 @@ The table records the run of ``make -j4 -k corners`` on a clean clone of commit 
      - 149 uV, missed
      - 1 uV, not a working column
 
-The first fast read after low-power mode misses its 1 mV at ff_hot. Its signal sample comes from a floating diffusion that was reset one low-power row earlier, 10.7 us before, while a steady fast read integrates 1.95 us, and the photodiode's dark current at ff_hot moves the floating diffusion by about 0.2 mV/us. The reset itself is the same in both modes. It is on the list of open items in ``signoff/pending``.
+The first fast read after low-power mode misses its 1 mV at ff_hot. The column bench makes these reads with row 0 alone in the window, so each frame is one row. The signal sample of the first fast read comes from a floating diffusion that was reset one low-power row earlier, 10.7 us before, while a steady fast read integrates 1.95 us, and the photodiode's dark current at ff_hot moves the floating diffusion by about 0.2 mV/us. In a scan the first fast read after low-power mode integrates up to a whole low-power frame, not one row, while a steady fast read integrates one fast frame, so the difference grows with the rows in the window. The reset itself is the same in both modes. It is on the list of open items in ``signoff/pending``.
 
 The noise bench at ff_hot is not a working column. Its sample stage lists no pixel follower among its largest devices, and the photodiode's dark current of about 2 pA through the bench's 1 TOhm hold would pull the selected floating diffusion far from its reset level. That figure is on the list of open items too. At ss_cold the shared bias gives 106 uV of each sample, as at tt.

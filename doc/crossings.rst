@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The sign-off corners pair slow transistors with a low supply and cold, and fast ones with a high supply and hot. The crossings below are the other combinations that the specification's ranges allow, and you run them with ``make -j4 crossings``, outside CI. Each crossing runs the linearity bench, which holds every block at its headroom, and the offset bench without mismatch, which shows the systematic zero-signal output in both modes. The settling bench is not part of the set, at 20 CPU minutes a run, and it was not run at any crossing.
+The sign-off corners pair slow transistors with a low supply and cold, and fast ones with a high supply and hot. The crossings below are the other combinations that the specification's ranges allow, and you run them with ``make -j4 crossings``, outside CI. Each crossing runs the linearity bench, which holds every block at its headroom, and the offset bench without mismatch, which shows the systematic zero-signal output in both modes for a frame of one row. The settling bench is not part of the set, at 20 CPU minutes a run, and it was not run at any crossing.
 
 The table records the run of ``make -j4 crossings`` on commit 8373236, on the schematic with estimated wire loads and the array load. That commit integrated with the trapezoidal method. The sign-off has since moved to Gear's method, and the crossings were not run again after that change. Every one of the 20 runs ended with exit status 0.
 
@@ -88,4 +88,4 @@ The table records the run of ``make -j4 crossings`` on commit 8373236, on the sc
 
 Every crossing meets the linear range and the linearity error with wide margin. The narrowest range is 359 mV at fs, 1.71 V and 0 C, where the fast PMOS followers and the slow NMOS pixel follower leave the least headroom, and the lowest dark column is 0.445 V there.
 
-The zero-signal output is a systematic offset, not the sigma that the specification's offset row judges. In low-power mode at 70 C it is 1.30 mV to 1.55 mV, and the crossing configuration's printed row of plus or minus 1.5 mV is missed at ``ff_1v71_70c``. The signal sample of a low-power row integrates the photodiode's dark current over the 10.7 us row, which adds about 0.15 mV/us at the output when hot, and the reset sample does not. It is on the list of open items in ``signoff/pending``.
+The zero-signal output is a systematic offset, not the sigma that the specification's offset row judges. In low-power mode at 70 C it is 1.30 mV to 1.55 mV, and the crossing configuration's printed row of plus or minus 1.5 mV is missed at ``ff_1v71_70c``. The offset bench reads row 0 alone, so these figures hold for a frame of one row, 10.7 us in low-power mode and 1.95 us in fast mode. The signal sample holds the photodiode's dark current, integrated from the pixel's reset in the previous frame to its read, which adds about 0.15 mV/us at the output when hot, and the reset sample does not. In a scan the zero-signal output therefore grows with the frame time, which the Frame time section of the datasheet gives for each window. It is on the list of open items in ``signoff/pending``.

@@ -170,7 +170,7 @@ The plot shows the hold nodes of one full-scale fast row from the settling bench
 
 ### Offset
 
-The plot shows the residual offset of each of the 30 mismatch samples at each corner. The specification's row judges the sigma. The mean is a systematic offset, and in low-power mode at ff_hot it reaches 1.52 mV, because the signal sample integrates the photodiode's dark current over the 10.7 us row while the reset sample does not.
+The plot shows the residual offset of each of the 30 mismatch samples at each corner. The specification's row judges the sigma. The mean is a systematic offset, the zero-signal output. The signal sample holds the photodiode's dark current, integrated from the pixel's reset in the previous frame to its read, while the reset sample does not, so the zero-signal output grows with the frame time. The offset bench reads row 0 alone, so its frame is one row. Over that 10.7 us frame the mean reaches 1.52 mV in low-power mode at ff_hot. When hot the dark current adds about 0.15 mV/us of frame time at the output, and you scale it by the frame times under Frame time to plan the black level of a whole window.
 
 ![Residual offset histogram](datasheet_offset.png)
 
@@ -206,10 +206,10 @@ The sign-off corners pair slow transistors with low supply and cold, and fast on
 | Linear range | fs, 1.71 V, 0 C | 359 mV | at least 200 mV |
 | Linearity error | fs, 1.71 V, 0 C | 0.47 % | at most 2 % |
 | Dark column level | fs, 1.71 V, 0 C | 0.445 V | none |
-| Zero-signal output, fast mode | fs, 1.71 V, 70 C | 0.64 mV | none |
-| Zero-signal output, low-power mode | ff, 1.71 V, 70 C | 1.55 mV | printed against 1.5 mV, missed |
+| Zero-signal output, fast mode, one-row frame | fs, 1.71 V, 70 C | 0.64 mV | none |
+| Zero-signal output, low-power mode, one-row frame | ff, 1.71 V, 70 C | 1.55 mV | printed against 1.5 mV, missed |
 
-The zero-signal output is a systematic offset, not the sigma that the offset row judges. At 70 C in low-power mode it is 1.30 mV to 1.55 mV, from the dark current that the signal sample integrates over the row.
+The zero-signal output is a systematic offset, not the sigma that the offset row judges. The offset bench reads row 0 alone, so these figures hold for a frame of one row. At 70 C in low-power mode it is 1.30 mV to 1.55 mV over that 10.7 us frame. It holds the dark current that the signal sample integrates from the pixel's reset to its read, about 0.15 mV/us at the output, so in a scan it grows with the frame time.
 
 ## Open items
 
@@ -220,8 +220,8 @@ The following items stand open in `signoff/pending`. No release is cut while a b
 | Readout noise (readout_noise) | Missed. 244 uV at tt against 200 uV. Low-passing the shared bias reached 170 uV to 174 uV in trials but broke the fast row's settling. |
 | Row noise (row_noise) | Missed. 159 uV at tt against 40 uV, nearly all of it the shared bias. |
 | History of a row saturated in every column | About 4 mV at tt in its next frame, from an offset bench on the schematic. No row holds this case yet. |
-| First fast read after low-power mode at ff_hot | 1.31 mV from a steady fast read (make corners on 35edd66, extracted core), from dark current over the longer low-power row. The row mode_change_first_row holds tt only. |
-| Zero-signal output in low-power mode at 70 C | 1.30 mV to 1.55 mV (make crossings, schematic), from dark current over the 10.7 us row |
+| First fast read after low-power mode at ff_hot | 1.31 mV from a steady fast read with row 0 read alone (make corners on 35edd66, extracted core), from dark current over the longer low-power row. In a scan the first fast read integrates up to a whole low-power frame, so the difference grows with the rows in the window. The row mode_change_first_row holds tt only. |
+| Zero-signal output in low-power mode at 70 C | 1.30 mV to 1.55 mV for a one-row frame of 10.7 us (make crossings, schematic). It holds the dark current integrated over the frame, which grows by about 0.15 mV/us of frame time at the output. |
 | Tiling of the readout core | The bus pair still crosses the drawn core, so cores placed side by side join their bus pairs, and one core's `hold_r` strap faces the next core's `hold_s` strap. Place one core alone until this is closed. |
 
 ## Plots
